@@ -1,0 +1,45 @@
+# Grevo build and checks
+
+PYTHON ?= python3
+VENV := build/venv
+CONFIG := signoff/grevo.toml
+
+.PHONY: all setup rtl test loop ring signoff pending plots clean
+
+all: rtl
+
+# Python environment for the benches and tests
+$(VENV)/ok: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/ok
+
+# Controller for ngspice's d_cosim
+rtl: build/rtl/grevo_cosim.vvp
+
+build/rtl/grevo_cosim.vvp: rtl/*.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s grevo_cosim rtl/*.sv
+
+# Unit tests of the measurements and the logic
+test: setup rtl
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m pytest -v tests
+
+# Typical closed loop on transistors, printing its figures
+loop: setup rtl
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) loop --corner typical
+
+ring: setup
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) ring --corner typical
+
+# Whole sign-off run
+signoff: setup rtl
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
