@@ -19,9 +19,9 @@ setup: $(VENV)/ok
 # Controller for ngspice's d_cosim
 rtl: build/rtl/grevo_cosim.vvp
 
-build/rtl/grevo_cosim.vvp: rtl/*.sv
+build/rtl/grevo_cosim.vvp: benches/grevo_cosim.sv rtl/*.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s grevo_cosim rtl/*.sv
+	iverilog -g2012 -o $@ -s grevo_cosim benches/grevo_cosim.sv rtl/*.sv
 
 # Unit tests of the measurements and the logic
 test: setup rtl

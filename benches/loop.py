@@ -67,7 +67,7 @@ cqn ckqn 0 50f
 .model to_digital adc_bridge(in_low={{0.3*vddd}} in_high={{0.7*vddd}} rise_delay=50p fall_delay=50p)
 .model to_analog dac_bridge(out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1f t_rise=50p t_fall=50p)
 .model delay50 d_buffer(rise_delay=50p fall_delay=50p input_load=1f)
-.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=50p
 aclk [ref arst aen early win0 win1 {' '.join(f'apc{i}' for i in range(10))} {' '.join(f'apb{i}' for i in range(3))}]
 + [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band}] to_digital
 actl [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band}]
@@ -99,10 +99,7 @@ def figures(path, corner):
 
     ref_edges = measure.crossings(time, columns["rp"], columns["rn"], "rise")
     ring_edges = measure.crossings(time, columns["s4n"], columns["s4p"], "rise")
-    hold_low = measure.crossings(time, 0.5 * corner["vddd"] + 0 * time, columns["hold"], "rise")
-    if not len(hold_low):
-        raise bench.BenchError("HOLD was never released")
-    release = hold_low[0]
+    release = measure.crossings(time, columns["hold"], 0.5 * corner["vddd"], "fall")[0]
     after = ref_edges[ref_edges > release]
     if len(after) < MEASURED + 4:
         raise bench.BenchError("too few reference edges after the release")
@@ -113,7 +110,7 @@ def figures(path, corner):
 
     # final gear reached before the window
     gear = 4 * columns["gear2"] + 2 * columns["gear1"] + columns["gear0"]
-    final = time[(gear > 6.5 * corner["vddd"])]
+    final = time[(gear > 5.5 * corner["vddd"])]
     if not len(final) or final[0] > window_start:
         raise bench.BenchError("the final gear was not reached before the measured periods")
 

@@ -6,7 +6,7 @@ module test_controller;
     localparam real PERIOD = 10.0;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic       en = 1'b0;
     logic       early = 1'bx;
     logic [1:0] win = 2'bxx;
@@ -53,6 +53,13 @@ module test_controller;
             $display("FAIL at %0t ns: %s", $time, what);
         end
     endtask
+
+    // Check the outputs for X and Z
+    // $isunknown of a concatenation returns 1 in Icarus 13 even when every bit is known, so a
+    // reduction XOR is used instead.
+    function automatic logic known_outputs();
+        return (^{code, band, ratio, hold, inj_en, div_rst, gear, tracking}) !== 1'bx;
+    endfunction
 
     // Reference model of the sequence and the integrator
     int         model_accumulator;
@@ -170,8 +177,9 @@ module test_controller;
     always @(posedge clk) begin
         #0.5;
         if (rst_n) begin
-            check(!$isunknown({code, band, ratio, hold, inj_en, div_rst, gear, tracking}),
-                  "output unknown");
+            check(known_outputs(),
+                  $sformatf("output unknown: %b", {code, band, ratio, hold, inj_en, div_rst,
+                  gear, tracking}));
             check(code == model_accumulator[15:6], $sformatf("code %0d, expected %0d", code,
                   model_accumulator[15:6]));
             check(dut.track.accumulator == model_accumulator[15:0],
@@ -212,29 +220,29 @@ module test_controller;
 
     // Apply one case for a period and return the code step it caused
     task automatic step_of(input logic e, input logic [1:0] w, output int delta);
-        int before;
-        early = e;
-        win   = w;
+        int start_code;
+        start_code = code;
+        early  = e;
+        win    = w;
         @(posedge clk);
         #0.6;
-        before = code;
-        @(posedge clk);
-        #0.6;
-        delta = int'(code) - before;
+        delta = int'(code) - start_code;
         #0.4;
     endtask
 
     int delta;
     int previous;
     int periods_in_gear;
-    logic [2:0] last_gear;
     int hold_periods;
     logic wrapped;
 
     initial begin
+        $timeformat(-9, 1, "", 0);
         $display("test_controller: reset");
-        #1;
-        check(!$isunknown({code, band, ratio, hold, inj_en, div_rst, gear, tracking}),
+        #0.5;
+        rst_n = 1'b0;
+        #0.5;
+        check(known_outputs(),
               "output unknown in reset");
         check({hold, inj_en, div_rst, tracking} == 4'b0000, "control outputs active in reset");
         repeat (3) @(posedge clk);
@@ -242,7 +250,7 @@ module test_controller;
         rst_n = 1'b1;
         repeat (3) @(posedge clk);
         #1;
-        check(!$isunknown({code, band, ratio, hold, inj_en, div_rst, gear, tracking}),
+        check(known_outputs(),
               "output unknown after reset");
         check(code == 10'd512 && band == 3'd4, "idle code or band wrong");
 
@@ -272,23 +280,22 @@ module test_controller;
         $display("test_controller: signs");
         #0.4;
         step_of(1'b0, 2'b01, delta);
-        check(delta == 1, $sformatf("WIN 01 moved code by %0d", delta));
+        check(delta == 1, $sformatf("WIN 01 EARLY 0 moved code by %0d", delta));
+        step_of(1'b1, 2'b01, delta);
+        check(delta == 1, $sformatf("WIN 01 EARLY 1 moved code by %0d", delta));
         step_of(1'b0, 2'b11, delta);
         check(delta == 1, $sformatf("WIN 11 EARLY 0 moved code by %0d", delta));
         step_of(1'b1, 2'b11, delta);
         check(delta == -1, $sformatf("WIN 11 EARLY 1 moved code by %0d", delta));
         step_of(1'b1, 2'b10, delta);
-        check(delta == -1, $sformatf("WIN 10 moved code by %0d", delta));
+        check(delta == -1, $sformatf("WIN 10 EARLY 1 moved code by %0d", delta));
+        step_of(1'b0, 2'b10, delta);
+        check(delta == -1, $sformatf("WIN 10 EARLY 0 moved code by %0d", delta));
         step_of(1'b0, 2'b00, delta);
         check(delta == 0, $sformatf("WIN 00 EARLY 0 moved code by %0d", delta));
         step_of(1'b1, 2'b00, delta);
         check(delta == 0, $sformatf("WIN 00 EARLY 1 moved code by %0d", delta));
-        step_of(1'b1, 2'b10, delta);
-        check(delta == -1, $sformatf("WIN 10 EARLY 1 moved code by %0d", delta));
-        step_of(1'b0, 2'b10, delta);
-        check(delta == -1, $sformatf("WIN 10 EARLY 0 moved code by %0d", delta));
-        step_of(1'b1, 2'b01, delta);
-        check(delta == 1, $sformatf("WIN 01 EARLY 1 moved code by %0d", delta));
+        check(gear == 3'd1, "coarse gear kept after 8 periods and a turn");
 
         // Coarse gear holds without a turn
         $display("test_controller: coarse gear");
@@ -323,19 +330,18 @@ module test_controller;
         end
         check(gear == 3'd6, "final gear left");
 
-        // Coarse gear lasts 8 periods when the turn comes early
+        // Coarse gear lasts 8 periods when the turn comes at once
         start(10'd400);
-        present(1'b0, 2'b11);
-        present(1'b1, 2'b11);
-        last_gear = gear;
+        early = 1'b0;
+        win   = 2'b11;
         periods_in_gear = 0;
         while (gear == 3'd0 && periods_in_gear < 20) begin
-            early = ~early;
             @(posedge clk);
             #0.6;
             periods_in_gear++;
+            early = ~early;
         end
-        check(periods_in_gear == 7, $sformatf("coarse gear left after %0d more periods", periods_in_gear));
+        check(periods_in_gear == 8, $sformatf("coarse gear lasted %0d periods", periods_in_gear));
 
         // Rails
         $display("test_controller: saturation");
@@ -401,7 +407,7 @@ module test_controller;
         #3;
         rst_n = 1'b0;
         #0.1;
-        check(!$isunknown({code, band, ratio, hold, inj_en, div_rst, gear, tracking}),
+        check(known_outputs(),
               "output unknown in reset");
         check(code == 10'd512 && band == 3'd4 && gear == 3'd0 &&
               {hold, div_rst, inj_en, tracking} == 4'b0000, "reset not asynchronous");

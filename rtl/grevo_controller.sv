@@ -1,0 +1,99 @@
+// Grevo controller, tracking run
+
+module grevo_controller #(
+    parameter logic [1:0] RATIO = 2'b10
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       early,
+    input  logic [1:0] win,
+    input  logic [9:0] preset_code,
+    input  logic [2:0] preset_band,
+    output logic [9:0] code,
+    output logic [2:0] band,
+    output logic [1:0] ratio,
+    output logic       hold,
+    output logic       inj_en,
+    output logic       div_rst,
+    output logic [2:0] gear,
+    output logic       tracking
+);
+
+    typedef enum logic [1:0] {
+        IDLE,
+        ALIGN,
+        SETTLE,
+        TRACK
+    } state_t;
+
+    state_t state;
+    logic   settle_count;
+    logic   start;
+
+    assign start = (state == IDLE) && en;
+    assign ratio = RATIO;
+
+    // Sequence the alignment
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            settle_count <= 1'b0;
+            band         <= 3'd4;
+            hold         <= 1'b0;
+            div_rst      <= 1'b0;
+            inj_en       <= 1'b0;
+            tracking     <= 1'b0;
+        end else if (!en) begin
+            state        <= IDLE;
+            settle_count <= 1'b0;
+            hold         <= 1'b0;
+            div_rst      <= 1'b0;
+            inj_en       <= 1'b0;
+            tracking     <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    band    <= preset_band;
+                    hold    <= 1'b1;
+                    div_rst <= 1'b1;
+                    state   <= ALIGN;
+                end
+
+                // Release the dividers with the ring still stopped
+                ALIGN: begin
+                    hold    <= 1'b0;
+                    div_rst <= 1'b0;
+                    inj_en  <= 1'b1;
+                    state   <= SETTLE;
+                end
+
+                // Skip the detector results of the two edges around the restart,
+                // because the ring was stopped when they were taken.
+                SETTLE: begin
+                    settle_count <= 1'b1;
+                    if (settle_count) begin
+                        tracking <= 1'b1;
+                        state    <= TRACK;
+                    end
+                end
+
+                TRACK: ;
+            endcase
+        end
+    end
+
+    // Track the reference
+    grevo_track track (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .en        (tracking && en),
+        .load      (start),
+        .load_code (preset_code),
+        .early     (early),
+        .win       (win),
+        .code      (code),
+        .gear      (gear)
+    );
+
+endmodule

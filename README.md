@@ -1,0 +1,54 @@
+# Grevo
+
+Grevo is a multiplying DLL for the DRAM interface of a mobile application processor, built in IHP SG13G2. It turns a 100 MHz reference into a 2.4, 2.8 or 3.2 GHz clock in four quadrature phases, for the command clock and the DQS strobes. The oscillator is a ring of four npn13G2 CML stages. The first stage is a multiplexer that replaces one ring edge in every reference period with a clean reference edge, so supply-driven phase error cannot build up for longer than 10 ns.
+
+The frequency is held by continuous tracking of the injection-locked ring, carried over from CMOS ring oscillators with capacitor codes (Yoon, *Ultra-Low Phase Noise and Multiple Frequency Band Frequency Synthesizers for 5G Mobile Systems*, Chapter 8). A bang-bang detector compares the ring edge that injection replaces with the reference edge, and a digital integrator trims the ring's free-running frequency to N times the reference through a 10-bit tail DAC, so the injected edge barely moves the phase.
+
+## Block diagram
+
+```
+ REF (1.2 V) -> ref_buffer --+--> reference input of stage 1
+                             +--> tap_buffer copy --> bbpd clock
+
+   +--> [mux_stage 1] -> [mux_stage 2] -> [mux_stage 3] -> [mux_stage 4] --+--> stage 1 ring input (crossed)
+   |     cap_bank          cap_bank          cap_bank         cap_bank     |
+   |     tap_buffer        tap_buffer        tap_buffer       tap_buffer   |
+   |      |  |               |                 |  |             |          |
+   |  line_driver I    cml_div4 clock    line_driver Q     bbpd data      |
+   |  retimer gate                       dummy gate load                   |
+   |
+   +-- SEL <- retimer <- TC <- div678 <- D4 <- cml_div4
+ tail_dac (CODE latched on REF) --IDAC, IREF--> replica_bias --VTAIL, VP--> every stage
+ controller (SystemVerilog, on REF): EARLY and WIN in, CODE, BAND, HOLD, INJ_EN and DIV_RST out
+```
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the machine's design tools on the PATH: ngspice 45 with the kit's OSDI models, Icarus Verilog, Python 3, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` judges the project's benches against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+
+Run the typical closed loop on transistors and print its figures:
+
+```
+make loop
+```
+
+Run the unit tests of the measurements and the logic:
+
+```
+make test
+```
+
+Both commands set up their own Python environment in `build/venv` on first use. `bash .ci/run` does what CI does: it installs the packages, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit a block, and the parents `ring.sp` and `grevo.sp` |
+| `rtl/` | The controller in SystemVerilog |
+| `benches/` | Testbenches run by `signoff`, and the measurement functions |
+| `tests/` | Unit tests, with their inputs in `tests/cases/` |
+| `signoff/` | The locked limits, the configuration and the list of open items |
+| `doc/` | Block interfaces, design review, datasheet and notes on design failures |
