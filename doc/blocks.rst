@@ -75,8 +75,12 @@ mux_stage
 
 ring
   Stage 1's ring input is stage 4's output, crossed. The nets ``s4p`` and ``s4n`` inside
-  ``ring`` are that input, so the replaced edge is the rising edge of s4n minus s4p (a falling
-  edge of stage 4's P output). T1 to T4 are the tap buffer outputs of stages 1 to 4.
+  ``ring`` are that input (stage 1's INP and INN), so the replaced edge is the rising edge of
+  s4p minus s4n, which is a falling edge of stage 4's P output. T1 to T4 are the tap buffer
+  outputs of stages 1 to 4.
+
+ref_buffer
+  REF rising gives RP minus RN rising.
 
 bbpd
   Samples DP - DN on the rising crossing of CP - CN. EARLY is high when DP is below DN at
