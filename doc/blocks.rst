@@ -58,7 +58,7 @@ replica_bias    IDAC IREF VTAIL VP VLOW VDDA VSS
 tail_dac        REF C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 B0 B1 B2 IDAC IREF VBN BH0 BH1 BH2 VDDA VDDD VSS
 ref_buffer      REF RP RN VBN VDDA VDDD VSS
 bbpd            DP DN CP CN EARLY VBN VDDA VDDD VSS
-cml_div4        CKP CKN D4P D4N D4 VBN VDDA VDDD VSS
+cml_div4        CKP CKN RST D4P D4N D4 VBN VDDA VDDD VSS
 div678          D4 RATIO0 RATIO1 RST TC VDDD VSS
 retimer         TC D4P D4N CKP CKN REF HOLD INJ_EN SELP SELN WIN0 WIN1 VBN VDDA VDDD VSS
 line_driver     INP INN OUTP OUTN VBN VDDA VSS
@@ -89,6 +89,8 @@ bbpd
 
 cml_div4
   D4P, D4N are the divide-by-4 output in CML, D4 the same in CMOS 1.2 V for ``div678``.
+  RST is DIV_RST (CMOS 1.2 V, high resets). It is released while HOLD keeps the ring
+  stopped, so the divider starts from the same state at every corner.
 
 div678
   RATIO1, RATIO0 of 00, 01 and 10 divide D4 by 6, 7 and 8 (N = 24, 28, 32). TC is high for
@@ -100,7 +102,7 @@ retimer
   tap) and gated with the stage 1 complement, so that SEL is half a ring period wide and
   centred on the replaced edge at stage 1's select pair. A one-shot of rppd and cap_cmim
   ends any SEL pulse after about 1 ns. HOLD high forces SEL high, and the first stage 1
-  edge after REF rises clears it. INJ_EN low keeps SEL low. WIN1, WIN0 are sampled on each
+  edge after REF rises clears it. With HOLD low, INJ_EN low keeps SEL low. WIN1, WIN0 are sampled on each
   REF rising edge: 01 when the SEL window has not opened, 11 when it is open and 10 when it
   is over.
 

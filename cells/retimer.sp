@@ -1,0 +1,279 @@
+* Injection retimer and select driver
+.subckt rt_latch DP DN CP CN QP QN VBN VDDA VSS mt=2 lr=11.3u
+* loads
+xrp VDDA QP VSS rppd w=1u l={lr} $ swing 300 mV at the tail current
+xrn VDDA QN VSS rppd w=1u l={lr} $ matched to xrp
+* track and hold pairs
+xq1 QN DP et VSS npn13G2 Nx=1 $ smallest device
+xq2 QP DN et VSS npn13G2 Nx=1 $ pair with xq1
+xq3 QN QP eh VSS npn13G2 Nx=1 $ hold pair
+xq4 QP QN eh VSS npn13G2 Nx=1 $ pair with xq3
+* clock pair
+xq5 et CP ec VSS npn13G2 Nx=1 $ clock pair at the shifted level
+xq6 eh CN ec VSS npn13G2 Nx=1 $ pair with xq5
+xmt ec VBN VSS VSS sg13_hv_nmos w=2u l=1u m={mt} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail, mt x 50 uA
+XCW1 et VSS cparasitic c=2f
+XCW2 eh VSS cparasitic c=2f
+XCW3 ec VSS cparasitic c=2f
+.ends rt_latch
+
+* YP high when A and B are high, B at the shifted level
+.subckt rt_and AP AN BP BN YP YN VBN VDDA VSS mt=2 lr=11.3u
+xrp VDDA YP VSS rppd w=1u l={lr} $ swing 300 mV at the tail current
+xrn VDDA YN VSS rppd w=1u l={lr} $ matched to xrp
+xq1 YN AP et VSS npn13G2 Nx=1 $ upper pair
+xq2 YP AN et VSS npn13G2 Nx=1 $ pair with xq1
+xq3 et BP ec VSS npn13G2 Nx=1 $ lower pair
+xq4 ca BN ec VSS npn13G2 Nx=1 $ pair with xq3
+* Cascode xq4 from VDDA, because straight to YP it would see two Vbe, 1.9 V cold.
+xq5 YP VDDA ca VSS npn13G2 Nx=1 $ same as xq1
+XCW3 ca VSS cparasitic c=1f
+xmt ec VBN VSS VSS sg13_hv_nmos w=2u l=1u m={mt} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail, mt x 50 uA
+XCW1 et VSS cparasitic c=2f
+XCW2 ec VSS cparasitic c=2f
+.ends rt_and
+
+.subckt rt_shift INP INN OUTP OUTN VBN VDDA VSS m=1
+xqp VDDA INP OUTP VSS npn13G2 Nx=1 $ follower, one Vbe down for a lower pair
+xqn VDDA INN OUTN VSS npn13G2 Nx=1 $ pair with xqp
+xmp OUTP VBN VSS VSS sg13_hv_nmos w=2u l=1u m={m} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ m x 50 uA
+xmn OUTN VBN VSS VSS sg13_hv_nmos w=2u l=1u m={m} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xmp
+XCW1 OUTP VSS cparasitic c=2f
+XCW2 OUTN VSS cparasitic c=2f
+.ends rt_shift
+
+* CMOS pair in, CML out
+.subckt rt_tocml A AB OUTP OUTN VBN VDDA VSS
+xrp VDDA OUTP VSS rppd w=1u l=11.3u $ 300 mV at 100 uA
+xrn VDDA OUTN VSS rppd w=1u l=11.3u $ matched to xrp
+xn1 OUTN A s VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wide enough to switch 100 uA at 1.14 V drive
+xn2 OUTP AB s VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pair with xn1
+xmt s VBN VSS VSS sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 100 uA
+XCW1 s VSS cparasitic c=2f
+.ends rt_tocml
+
+.subckt rt_tocmos INP INN OUT VBN VDDA VDDD VSS
+* shift to about 1.0 V and 0.7 V
+xqp VDDA INP ep VSS npn13G2 Nx=1 $ follower
+xqn VDDA INN en VSS npn13G2 Nx=1 $ pair with xqp
+xrp ep gp VSS rppd w=0.5u l=27u $ 0.7 V drop at 50 uA
+xrn en gn VSS rppd w=0.5u l=27u $ matched to xrp
+xmp gp VBN VSS VSS sg13_hv_nmos w=2u l=1u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA, the flags are slow
+xmn gn VBN VSS VSS sg13_hv_nmos w=2u l=1u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xmp
+* differential to single ended on VDDD
+xn1 d1 gp s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input pair
+xn2 d2 gn s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair with xn1
+xp1 d1 d1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror diode
+xp2 d2 d1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror output
+xmt s VBN VSS VSS sg13_hv_nmos w=2u l=1u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail
+* restore full swing
+xp3 o1 d2 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+xn3 o1 d2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter
+xp4 OUT o1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+xn4 OUT o1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter
+XCW1 ep VSS cparasitic c=2f
+XCW2 en VSS cparasitic c=2f
+XCW3 gp VSS cparasitic c=2f
+XCW4 gn VSS cparasitic c=2f
+XCW5 d1 VSS cparasitic c=2f
+XCW6 d2 VSS cparasitic c=2f
+XCW7 s VSS cparasitic c=2f
+XCW8 o1 VSS cparasitic c=2f
+.ends rt_tocmos
+
+.subckt rt_inv A Y VDDD VSS
+xp Y A VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for equal edges
+xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, the loads are a few gates
+.ends rt_inv
+
+.subckt rt_nor2 A B Y VDDD VSS
+xp1 m A VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the inverter
+xp2 Y B m VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the inverter
+xn1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
+xn2 Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
+XCW1 m VSS cparasitic c=1f
+.ends rt_nor2
+
+* Y = S ? B : A
+.subckt rt_mux A B S SB Y VDDD VSS
+xna A SB Y VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pass gate for A
+xpa A S Y VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate for A
+xnb B S Y VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pass gate for B
+xpb B SB Y VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate for B
+.ends rt_mux
+
+* rising-edge flip-flop
+.subckt rt_dff D CK Q QB VDDD VSS
+xi1 CK ckb VDDD VSS rt_inv
+xi2 ckb cki VDDD VSS rt_inv
+xm1 D mf cki ckb m VDDD VSS rt_mux
+xi3 m mb VDDD VSS rt_inv
+xi4 mb mf VDDD VSS rt_inv
+xm2 QB mb cki ckb s VDDD VSS rt_mux
+xi5 s Q VDDD VSS rt_inv
+xi6 Q QB VDDD VSS rt_inv
+XCW1 ckb VSS cparasitic c=1f
+XCW2 cki VSS cparasitic c=1f
+XCW3 m VSS cparasitic c=1f
+XCW4 mb VSS cparasitic c=1f
+XCW5 mf VSS cparasitic c=1f
+XCW6 s VSS cparasitic c=1f
+.ends rt_dff
+
+* gate phase input, copied by retimer_dummy on the opposite tap
+.subckt rt_input INP INN OUTP OUTN VDDA VSS
+xrp VDDA OUTP VSS rppd w=1u l=4.4u $ 300 mV at 250 uA
+xrn VDDA OUTN VSS rppd w=1u l=4.4u $ matched to xrp
+xqp OUTN INP e VSS npn13G2 Nx=1 $ input pair, the tap's only load here
+xqn OUTP INN e VSS npn13G2 Nx=1 $ pair with xqp
+xrt e VSS VSS rppd w=1u l=25.3u $ resistor tail, 250 uA, so the dummy needs no bias
+XCW1 e VSS cparasitic c=2f
+.ends rt_input
+
+.subckt retimer_dummy INP INN VDDA VSS
+xin INP INN outp outn VDDA VSS rt_input
+XCW1 outp VSS cparasitic c=12f
+XCW2 outn VSS cparasitic c=12f
+.ends retimer_dummy
+
+.subckt retimer TC D4P D4N CKP CKN REF HOLD INJ_EN SELP SELN WIN0 WIN1 VBN VDDA VDDD VSS
+* gate phase, ph is high while CKN is high
+xin CKN CKP ph phb VDDA VSS rt_input
+xsr ph phb cph cphb VBN VDDA VSS rt_shift m=2
+
+* terminal count to CML, captured on the rising edge of D4P
+xi1 TC tcb1 VDDD VSS rt_inv
+xtc TC tcb1 tcp tcn VBN VDDA VSS rt_tocml
+xs4 D4P D4N c4p c4n VBN VDDA VSS rt_shift m=1
+xcm tcp tcn c4n c4p m0p m0n VBN VDDA VSS rt_latch mt=1 lr=22.8u
+xcs m0p m0n c4p c4n tqp tqn VBN VDDA VSS rt_latch mt=1 lr=22.8u
+
+* cut to one ring cycle, both flip-flops change as the gate phase falls
+xam tqp tqn cph cphb amp amn VBN VDDA VSS rt_latch mt=3 lr=7.4u
+xas amp amn cphb cph ap an VBN VDDA VSS rt_latch mt=3 lr=7.4u
+xbm ap an cph cphb bmp bmn VBN VDDA VSS rt_latch mt=3 lr=7.4u
+xbs bmp bmn cphb cph bp bn VBN VDDA VSS rt_latch mt=3 lr=7.4u
+xsb bp bn bsp bsn VBN VDDA VSS rt_shift m=2
+xg1 ap an bsn bsp pp pn VBN VDDA VSS rt_and mt=3 lr=7.4u
+
+* one-shot, sets B after P has been high about 1 ns, or while INJ_EN is low
+* B's slave holds while the ring stands, so the cut pulse stays ended after the RC recovers.
+xqx1 xo pp ex VSS npn13G2 Nx=1 $ sinks 50 uA from the RC while P is high
+xqx2 VDDA pn ex VSS npn13G2 Nx=1 $ pair with xqx1
+xmx ex VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA, 0.3 V across the one-shot resistor
+xrx VDDA xo VSS rppd w=0.5u l=11.5u $ 6 k, with xcx 1 ns
+xcx VDDA xo cap_cmim w=10.5u l=10.5u $ 167 fF
+xmi1 xo injb xi VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xmi2 xi VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA holds the one-shot fired
+xqo1 bn xr1 eo VSS npn13G2 Nx=1 $ override, fired when xo falls below xr1
+xqo2 VDDA xo eo VSS npn13G2 Nx=1 $ pair with xqo1
+xmo eo VBN VSS VSS sg13_hv_nmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the latch tail, so it wins
+
+* thresholds, 63 % of 0.3 V and 80 % of 0.5 V
+xra VDDA xr1 VSS rppd w=0.5u l=7.3u $ 0.19 V at 50 uA
+xrb xr1 xr2 VSS rppd w=0.5u l=8.1u $ 0.21 V more
+xmr xr2 VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA
+
+* hold, set while HOLD is high and REF low, follows that only while the gate phase is low
+xi3 HOLD holdb VDDD VSS rt_inv
+xg3 holdb REF dc VDDD VSS rt_nor2
+xi4 dc dcb VDDD VSS rt_inv
+xdh dc dcb dhp dhn VBN VDDA VSS rt_tocml
+xhl dhp dhn cphb cph hp hn VBN VDDA VSS rt_latch mt=1 lr=22.8u
+
+* hold time limit, ends a hold that lasts about 20 ns
+xmz1 zo dc zs VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks 50 uA from the RC during a hold
+xmz2 VDDA dcb zs VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pair with xmz1
+xmzt zs VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA
+xrz VDDA zo VSS rppd w=0.5u l=19u $ 10 k
+xcz VDDA zo cap_cmim w=29u l=29u $ 1.25 pF, 12.5 ns, so 20 ns to the 80 % threshold
+xqt1 hp xr2 et VSS npn13G2 Nx=1 $ override, clears the hold latch
+xqt2 VDDA zo et VSS npn13G2 Nx=1 $ pair with xqt1
+xmt et VBN VSS VSS sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the latch tail
+
+* select, SEL = gate phase and (hold or P), P on the fast upper pair
+xsh hp hn hsp hsn VBN VDDA VSS rt_shift m=1
+xg4 pn pp hsn hsp zp zn VBN VDDA VSS rt_and mt=3 lr=7.4u
+xsy zn zp ysp ysn VBN VDDA VSS rt_shift m=2
+xg5 ph phb ysp ysn SELP SELN VBN VDDA VSS rt_and mt=6 lr=3.6u
+
+* injection enable
+xi5 INJ_EN injb VDDD VSS rt_inv
+
+* window flags, cleared by TC or HOLD
+xca ap an ac VBN VDDA VDDD VSS rt_tocmos
+xcb bp bn bc VBN VDDA VDDD VSS rt_tocmos
+xg6 TC HOLD clrn VDDD VSS rt_nor2
+xi6 clrn clr VDDD VSS rt_inv
+xg7 clr ob op VDDD VSS rt_nor2
+xg8 ac op ob VDDD VSS rt_nor2
+xg9 clr vb vo VDDD VSS rt_nor2
+xg10 bc vo vb VDDD VSS rt_nor2
+
+* samplers on the rising edge of REF
+xf1 op REF w1q w1qb VDDD VSS rt_dff
+xf0 vo REF w0q w0qb VDDD VSS rt_dff
+xi7 w1qb WIN1 VDDD VSS rt_inv
+xi8 w0q WIN0 VDDD VSS rt_inv
+
+XCW1 ph VSS cparasitic c=3f
+XCW2 phb VSS cparasitic c=3f
+XCW3 cph VSS cparasitic c=4f
+XCW4 cphb VSS cparasitic c=4f
+XCW5 tcb1 VSS cparasitic c=2f
+XCW7 tcp VSS cparasitic c=2f
+XCW8 tcn VSS cparasitic c=2f
+XCW9 c4p VSS cparasitic c=2f
+XCW10 c4n VSS cparasitic c=2f
+XCW11 m0p VSS cparasitic c=2f
+XCW12 m0n VSS cparasitic c=2f
+XCW13 tqp VSS cparasitic c=2f
+XCW14 tqn VSS cparasitic c=2f
+XCW15 amp VSS cparasitic c=2f
+XCW16 amn VSS cparasitic c=2f
+XCW17 ap VSS cparasitic c=3f
+XCW18 an VSS cparasitic c=3f
+XCW19 bmp VSS cparasitic c=2f
+XCW20 bmn VSS cparasitic c=2f
+XCW21 bp VSS cparasitic c=3f
+XCW22 bn VSS cparasitic c=3f
+XCW23 bsp VSS cparasitic c=2f
+XCW24 bsn VSS cparasitic c=2f
+XCW25 pp VSS cparasitic c=3f
+XCW26 pn VSS cparasitic c=2f
+XCW27 hsp VSS cparasitic c=2f
+XCW28 hsn VSS cparasitic c=2f
+XCW29 xo VSS cparasitic c=2f
+XCW30 xi VSS cparasitic c=1f
+XCW31 ex VSS cparasitic c=1f
+XCW32 eo VSS cparasitic c=1f
+XCW33 xr1 VSS cparasitic c=2f
+XCW34 xr2 VSS cparasitic c=2f
+XCW35 holdb VSS cparasitic c=1f
+XCW36 dc VSS cparasitic c=2f
+XCW37 dcb VSS cparasitic c=2f
+XCW38 dhp VSS cparasitic c=2f
+XCW39 dhn VSS cparasitic c=2f
+XCW40 hp VSS cparasitic c=3f
+XCW41 hn VSS cparasitic c=2f
+XCW42 zo VSS cparasitic c=2f
+XCW43 zs VSS cparasitic c=1f
+XCW44 et VSS cparasitic c=1f
+XCW45 zp VSS cparasitic c=2f
+XCW46 zn VSS cparasitic c=2f
+XCW47 ysp VSS cparasitic c=2f
+XCW48 ysn VSS cparasitic c=2f
+XCW49 injb VSS cparasitic c=1f
+XCW50 ac VSS cparasitic c=1f
+XCW51 bc VSS cparasitic c=1f
+XCW52 clrn VSS cparasitic c=1f
+XCW53 clr VSS cparasitic c=2f
+XCW54 op VSS cparasitic c=1f
+XCW55 ob VSS cparasitic c=1f
+XCW56 vo VSS cparasitic c=1f
+XCW57 vb VSS cparasitic c=1f
+XCW58 w1q VSS cparasitic c=1f
+XCW59 w1qb VSS cparasitic c=1f
+XCW60 w0q VSS cparasitic c=1f
+XCW61 w0qb VSS cparasitic c=1f
+.ends retimer
