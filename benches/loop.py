@@ -7,17 +7,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import grevo_bench as bench
 import measure
-import tuning
+import ring
 
 RATIO = 32
 REF_PERIOD = 10e-9
 TARGET_HZ = RATIO / REF_PERIOD
 START_OFFSET_LSB = 16
-PERIODS = 72
+PERIODS = 60
 MEASURED = 16
-STEP = 5e-12
-VECTORS = ["s4p", "s4n", "rp", "rn", "ckip", "ckin", "ckqp", "ckqn", "early", "hold", "gear0", "gear1", "gear2",
-           "ivdda", "ivddd"]
+STEP = 6.25e-12
+SAVED = {
+    "s4p": "v(xana.xring.s4p)", "s4n": "v(xana.xring.s4n)", "rp": "v(xana.rp)", "rn": "v(xana.rn)",
+    "ckip": "v(ckip)", "ckin": "v(ckin)", "ckqp": "v(ckqp)", "ckqn": "v(ckqn)", "early": "v(early)",
+    "hold": "v(hold)", "gear0": "v(gear0)", "gear1": "v(gear1)", "gear2": "v(gear2)",
+    "ivdda": "i(vdda)", "ivddd": "i(vddd)",
+}
 
 
 def bits(name, value, width):
@@ -38,20 +42,21 @@ def deck(band, code, corner):
         [f"vpc{index} apc{index} 0 {{vddd*{(code >> index) & 1}}}" for index in range(10)]
         + [f"vpb{index} apb{index} 0 {{vddd*{(band >> index) & 1}}}" for index in range(3)])
     stop = PERIODS * REF_PERIOD
+    vectors = " ".join(SAVED.values())
     return f"""
 .include "{root / 'cells' / 'ring.sp'}"
 .include "{root / 'cells' / 'grevo.sp'}"
 
-* supplies
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
+* supplies ramped from zero, as the whole IP has no operating point of its own
+vdda vdda 0 pwl(0 0 10n {{vdd}})
+vddd vddd 0 pwl(0 0 10n {{vddd}})
 
 * reference, 1.2 V CMOS behind its driver's resistance
 vrefsrc refsrc 0 pulse(0 {{vddd}} 2.5n 50p 50p 4.95n 10n)
 rref refsrc ref 100
 
 * controller reset, enable and preset
-vrst arst 0 pwl(0 0 12n 0 12.05n {{vddd}})
+vrst arst 0 pwl(0 0 20n 0 20.05n {{vddd}})
 ven aen 0 {{vddd}}
 {sources}
 
@@ -75,27 +80,21 @@ actl [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band}]
 aout [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2]
 + [{code_nodes} {band_nodes} ratio0 ratio1 hold inj_en div_rst gear0 gear1 gear2] to_analog
 
-* start the ring away from its balanced point
-.ic v(xana.xring.s4p)={{vdd}} v(xana.xring.s4n)={{vdd-0.3}}
-
 .control
-save v(xana.xring.s4p) v(xana.xring.s4n) v(xana.rp) v(xana.rn) v(ckip) v(ckin) v(ckqp) v(ckqn)
-+ v(early) v(hold) v(gear0) v(gear1) v(gear2) i(vdda) i(vddd)
-tran {STEP} {stop:.4e} 0 {STEP}
+save {vectors}
+tran {STEP} {stop:.4e} 0 {STEP} uic
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(xana.xring.s4p) v(xana.xring.s4n) v(xana.rp) v(xana.rn) v(ckip) v(ckin) v(ckqp) v(ckqn)
-+ v(early) v(hold) v(gear0) v(gear1) v(gear2) i(vdda) i(vddd)
+wrdata loop.txt {vectors}
 .endc
 """
 
 
 def figures(path, corner):
     """Lock error, jitter, duty and power over the last reference periods."""
-    data = measure.read_wrdata(path, None)
-    names = list(data)
-    columns = dict(zip(["time", *VECTORS], [data[name] for name in names]))
-    time = columns["time"]
+    data = measure.read_wrdata(path, list(SAVED.values()))
+    columns = {short: data[name] for short, name in SAVED.items()}
+    time = data["time"]
 
     ref_edges = measure.crossings(time, columns["rp"], columns["rn"], "rise")
     ring_edges = measure.crossings(time, columns["s4p"], columns["s4n"], "rise")
@@ -145,9 +144,36 @@ def figures(path, corner):
     }
 
 
+def free_running(slots, name):
+    """Frequency of each (band, code) slot of the ring with the tail DAC, injection off."""
+    bench.run(name, ring.deck(slots, True), minutes=20)
+    waves = measure.read_wrdata(bench.folder() / "ring.txt", ring.VECTORS)
+    return [result["f"] for result in ring.analyse(waves, slots)[1]]
+
+
+def lock_point():
+    """Band and code that put the free-running ring nearest the target.
+
+    The frequency follows the tail current, so a code is estimated from f in proportion to
+    (4092 + code), then checked once at that code and corrected in the same way.
+    """
+    middle = 512
+    found = free_running([(band, middle, 0.0) for band in range(ring.BANDS)], "bands")
+    print("bands at code 512: " + ", ".join(f"{frequency / 1e9:.3f}" for frequency in found) + " GHz", flush=True)
+    codes = [round((4092 + middle) * TARGET_HZ / frequency - 4092) for frequency in found]
+    band = min(range(ring.BANDS), key=lambda index: abs(codes[index] - middle))
+    code = codes[band]
+    if not 0 <= code <= 1023:
+        raise bench.BenchError(f"no band reaches {TARGET_HZ / 1e9:g} GHz within its codes")
+    checked = free_running([(band, code, 0.0)], "code")[0]
+    code = round((4092 + code) * TARGET_HZ / checked - 4092)
+    print(f"band {band} at code {code}: estimated lock point, {checked / 1e9:.4f} GHz before correction", flush=True)
+    return band, code
+
+
 def run():
     corner = bench.corner()
-    band, lock_code = tuning.lock_point(TARGET_HZ)
+    band, lock_code = lock_point()
     code = lock_code + START_OFFSET_LSB
     print(f"preset band {band}, code {code} ({START_OFFSET_LSB} LSB above the estimated lock code {lock_code})", flush=True)
     bench.run("loop", deck(band, code, corner), minutes=55)
