@@ -96,6 +96,8 @@ def bench_bias(slots):
 
 def dac_bias(slots):
     """Bias and band bits from the tail DAC, whose code is latched on REF's falling edge."""
+    import dac
+
     stop = slot_start(len(slots))
     points = [(0, "vddd")]
     for period in range(round(stop / REF_PERIOD) + 1):
@@ -119,9 +121,10 @@ def dac_bias(slots):
               "vddd vddd 0 {vddd}",
               f"xdac ref {codes} b0 b1 b2 idac iref vbn bh0 bh1 bh2 vdda vddd 0 tail_dac",
               "* The DAC's reference takes about a microsecond to start, so the run begins from",
-              "* the operating point, found from these guesses.",
-              ".nodeset v(idac)={vdd-0.6} v(iref)={vdd-0.3} v(xring.vtail)=1.05 v(xring.vp)=1 "
-              "v(xring.vlow)={vdd-0.3} v(vbn)=1.1"]
+              "* the operating point, found from the DAC bench's guesses and these.",
+              dac.NODESET.strip(),
+              ".nodeset v(idac)=1.08 v(iref)={vdd-0.3} v(xring.vtail)=1.08 v(xring.vp)=1 "
+              "v(xring.vlow)={vdd-0.3}"]
     return "\n".join(lines)
 
 

@@ -2,8 +2,8 @@
 .subckt cap_bank P N BH0 BH1 BH2 VSS
 
 * fixed floor
-XCFP P VSS cap_cmim w=4.1u l=4.1u $ sets the top band
-XCFN N VSS cap_cmim w=4.1u l=4.1u $ as XCFP
+XCFP P VSS cap_cmim w=4.4u l=4.4u $ sets the top band
+XCFN N VSS cap_cmim w=4.4u l=4.4u $ as XCFP
 
 * bit 0
 XC0P P p0 cap_cmim w=3.86u l=3.86u $ unit
