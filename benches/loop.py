@@ -97,7 +97,7 @@ def figures(path, corner):
     time = data["time"]
 
     ref_edges = measure.crossings(time, columns["rp"], columns["rn"], "rise")
-    ring_edges = measure.crossings(time, columns["s4p"], columns["s4n"], "rise")
+    ring_edges = measure.crossings(time, columns["s4n"], columns["s4p"], "rise")
     release = measure.crossings(time, columns["hold"], 0.5 * corner["vddd"], "fall")[0]
     after = ref_edges[ref_edges > release]
     if len(after) < MEASURED + 4:

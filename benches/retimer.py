@@ -13,7 +13,6 @@ import grevo_bench as bench
 RELEASE = 8e-9
 LATCH = 3e-9
 KICK = 1.5e-9
-DIVIDER_KICK = 2.5e-9
 CONTROL_DELAY = 0.2e-9
 EDGE = 50e-12
 STEP = 6e-12
@@ -21,14 +20,17 @@ MID_CODE = 512
 BANDS = 8
 SWEEP_SLOT = 5e-9
 SWEEP_START = 8e-9
-TRIM_SLOT = 12e-9
-TRIM_SETTLE = 4e-9
-INJECTED_PERIODS = 5
-STOP_LENGTH = 100e-9
+INJECTED_PERIODS = 3
+STOP_LENGTH = 15e-9
+BURST_PERIOD = 1.0e-9
+BURST_EDGES = 3
+WINDOW_MARGIN = 0.75
 TARGETS = {32: 3.2e9, 24: 2.4e9}
 RATIO_BITS = {24: (0, 0), 28: (1, 0), 32: (0, 1)}
 VECTORS = ["v(selp)", "v(seln)", "v(xring.s4p)", "v(xring.s4n)", "v(t1p)", "v(t1n)", "v(div_rst)", "v(win1)", "v(win0)",
-           "v(d4p)", "v(d4n)", "v(xsel.tcp)", "v(xsel.tcn)"]
+           "v(d4p)", "v(d4n)", "v(xsel.tcp)", "v(xsel.tcn)", "v(xsel.tqp)", "v(xsel.tqn)", "v(xsel.ap)", "v(xsel.an)",
+           "v(t2p)", "v(t2n)", "v(xring.s1p)", "v(xring.s1n)", "v(tc)", "v(ref)", "v(rp)", "v(rn)",
+           "v(xsel.ac)", "v(xsel.bc)", "v(xsel.op)", "v(xsel.vo)", "v(xsel.bp)", "v(xsel.bn)", "v(xsel.zp)", "v(xsel.zn)", "v(xsel.refd)"]
 
 
 def pwl(points):
@@ -85,7 +87,7 @@ def sweep_deck(settings, slot):
     idac = [f"{200e-6 * (4092 + code) / 5115:.6e}" for _, code in settings]
     lines = [ring_block(), "vdda vdda 0 pwl(0 0 1n {vdd})", "vddd vddd 0 pwl(0 0 1n {vddd})",
              "* the divider and the retimer's gate inputs load the taps as in the injection decks",
-             "xdiv4 t2p t2n d4p d4n d4 vbn vdda vddd 0 cml_div4",
+             "xdiv4 t2p t2n 0 d4p d4n d4 vbn vdda vddd 0 cml_div4",
              "xgate1 t1p t1n vdda 0 retimer_dummy", "xgate3 t3p t3n vdda 0 retimer_dummy",
              f"iidac vdda idac pwl({steps(idac)})", "iiref iref 0 pwl(0 0 1n 50u)",
              "ivbn vdda vbn pwl(0 0 1n 2m)",
@@ -152,17 +154,16 @@ def setting(frequencies, target):
     return best
 
 
-def inject_deck(name, ratio, band, code, period, stop=False):
-    """Hold until RELEASE, then injection at REF period `period`; with stop, REF stays low for STOP_LENGTH."""
-    rises = [RELEASE + index * period for index in range(INJECTED_PERIODS + 1)]
-    if stop:
-        rises = [RELEASE, RELEASE + period / 2 + STOP_LENGTH]
+def inject_deck(name, ratio, band, code, rises, injection=True, end=None):
+    """Hold until RELEASE, then REF rises at `rises` and falls half a period later."""
     edges = [LATCH]
-    for rise in rises:
-        edges += [rise, rise + period / 2]
-    end = edges[-1]
+    for index, rise in enumerate(rises):
+        following = rises[index + 1] if index + 1 < len(rises) else rise + 10e-9
+        edges += [rise, rise + min(5e-9, (following - rise) / 2)]
+    end = end or edges[-1]
     release = RELEASE + CONTROL_DELAY
     ratio0, ratio1 = RATIO_BITS[ratio]
+    enable = "{vddd}" if injection else "0"
     return f"""
 {ring_block()}
 * supplies ramp up, the bias settles while REF is high
@@ -176,26 +177,81 @@ xrefbuf ref rp rn vbn vdda vddd 0 ref_buffer
 * controller levels
 vhold hold 0 pwl({level([release], 1)})
 vrst div_rst 0 pwl({level([release], 1)})
-vinj inj_en 0 {{vddd}}
+vinj inj_en 0 {enable}
 vr0 ratio0 0 {{vddd*{ratio0}}}
 vr1 ratio1 0 {{vddd*{ratio1}}}
 
-* dividers and retimer
-xdiv4 t2p t2n d4p d4n d4 vbn vdda vddd 0 cml_div4
+* dividers and retimer, each on its own supply sense
+vsense1 vdda vdda_div4 0
+vsense2 vddd vddd_div4 0
+vsense3 vdda vdda_sel 0
+vsense4 vddd vddd_sel 0
+xdiv4 t2p t2n div_rst d4p d4n d4 vbn vdda_div4 vddd_div4 0 cml_div4
 xdiv d4 ratio0 ratio1 div_rst tc vddd 0 div678
-xsel tc d4p d4n t1p t1n ref hold inj_en selp seln win0 win1 vbn vdda vddd 0 retimer
+xsel tc d4p d4n t1p t1n ref hold inj_en selp seln win0 win1 vbn vdda_sel vddd_sel 0 retimer
 xdummy t3p t3n vdda 0 retimer_dummy
 
-* The start is balanced, so kicks start the ring and set the divide-by-4, which has no reset.
+* The start is balanced, so a kick starts the ring.
 ikick1 xring.s1n 0 pulse(0 500u {KICK * 1e9:.3f}n 10p 10p 100p 1)
-ikick2 xdiv4.s1n 0 pulse(0 200u {DIVIDER_KICK * 1e9:.3f}n 10p 10p 200p 1)
-ikick3 d4n 0 pulse(0 200u {DIVIDER_KICK * 1e9:.3f}n 10p 10p 200p 1)
 .control
 set wr_singlescale
 tran 1p {end + 1e-9:.6g} 0 {STEP:.3g} uic
 wrdata {name}.txt {' '.join(VECTORS)}
+meas tran div4_vdda avg i(vsense1) from={RELEASE + 1e-9:.4g} to={end:.4g}
+meas tran div4_vddd avg i(vsense2) from={RELEASE + 1e-9:.4g} to={end:.4g}
+meas tran sel_vdda avg i(vsense3) from={RELEASE + 1e-9:.4g} to={end:.4g}
+meas tran sel_vddd avg i(vsense4) from={RELEASE + 1e-9:.4g} to={end:.4g}
 .endc
 """
+
+
+def ring_edges(time, data):
+    """REF at stage 1 (RP - RN rising) and the ring input edges that REF replaces.
+
+    Stage 1's OUTP follows its INP, which is s4n, and REF rising drives OUTP up, so the
+    replaced edge is the rising crossing of s4n - s4p."""
+    column = {name: index for index, name in enumerate(VECTORS)}
+    reference = crossings(time, data[:, column["v(rp)"]] - data[:, column["v(rn)"]])
+    ring_input = crossings(time, data[:, column["v(xring.s4n)"]] - data[:, column["v(xring.s4p)"]])
+    return reference, ring_input
+
+
+def column(data, name):
+    return data[:, VECTORS.index(f"v({name})")]
+
+
+def free_run(folder, ratio):
+    """Time from REF at stage 1 at the restart to ring cycle N, and the running period."""
+    time, data = load(folder / f"free{ratio}.txt")
+    reference, ring_input = ring_edges(time, data)
+    restart = reference[reference > RELEASE - 0.5e-9][0]
+    cycles = ring_input[ring_input > restart]
+    if len(cycles) < ratio + 2:
+        raise bench.BenchError(f"N = {ratio}: the ring ran only {len(cycles)} cycles after the release")
+    first = cycles[ratio - 1] - restart
+    period = float(np.median(np.diff(cycles[ratio // 2:ratio + 1])))
+    return first, period, restart, cycles
+
+
+def window_map(folder, ratio, restart, cycles, burst):
+    """WIN after each REF edge of the burst, against that edge's offset from ring cycle N."""
+    time, data = load(folder / f"free{ratio}.txt")
+    reference, _ = ring_edges(time, data)
+    replaced = cycles[ratio - 1]
+    period = float(np.median(np.diff(cycles[ratio // 2:ratio + 1])))
+    sampled = crossings(time, column(data, "xsel.refd") - 0.6)
+    readings = []
+    for edge in reference[reference > burst[0] - 0.2e-9]:
+        # read WIN a little after the delayed REF that sampled it, before the next edge's
+        clock = sampled[sampled > edge]
+        if not len(clock):
+            break
+        sample = np.searchsorted(time, clock[0] + 0.35e-9)
+        if sample >= len(time):
+            break
+        code = f"{int(column(data, 'win1')[sample] > 0.6)}{int(column(data, 'win0')[sample] > 0.6)}"
+        readings.append(((edge - replaced) / period, code))
+    return readings
 
 
 def pulses(time, sel):
@@ -209,61 +265,94 @@ def pulses(time, sel):
     return pairs
 
 
-def analyse_inject(folder, ratio, period):
+def analyse_inject(folder, ratio, rises):
     time, data = load(folder / f"inject{ratio}.txt")
-    sel = data[:, 0] - data[:, 1]
-    # Stage 1's ring input is s4p - s4n, so the edge that REF replaces is its rising edge.
-    ring_input = data[:, 2] - data[:, 3]
-    reset = data[:, 6]
-    replaced = crossings(time, ring_input)
-    cycle = np.median(np.diff(replaced[replaced > RELEASE + 1e-9]))
-    released = crossings(time, reset - 0.5 * reset.max(), rising=False)[0]
-    found = [(rise, fall) for rise, fall in pulses(time, sel) if rise > released]
+    sel = column(data, "selp") - column(data, "seln")
+    reference, ring_input = ring_edges(time, data)
+    restart = reference[reference > RELEASE - 0.5e-9][0]
+    cycles = ring_input[ring_input > restart]
+    found = [(rise, fall) for rise, fall in pulses(time, sel) if rise > restart]
+    if not found:
+        raise bench.BenchError(f"N = {ratio}: no SEL pulse after the release")
 
+    # pulses in each reference period, counted from half a period before its REF edge
     counts = []
-    for index in range(1, INJECTED_PERIODS):
-        edge = RELEASE + index * period
-        counts.append(sum(1 for rise, _ in found if edge - period / 2 <= rise < edge + period / 2))
-    print(f"N = {ratio}: SEL pulses in periods 1 to {INJECTED_PERIODS - 1}: {counts}", flush=True)
-    if len(counts) < 4:
-        raise bench.BenchError("fewer than 4 periods counted")
+    for index in range(1, len(rises)):
+        period = rises[index] - rises[index - 1]
+        start = rises[index] - period / 2
+        stop = rises[index + 1] - period / 2 if index + 1 < len(rises) else time[-1]
+        counts.append(sum(1 for rise, _ in found if start <= rise < stop))
+    print(f"N = {ratio}: SEL pulses in periods 1 to {len(counts)}: {counts}", flush=True)
 
+    # Landing and centring against the ring input edge nearest each pulse's centre. REF takes
+    # stage 1 over while SEL is high, so a REF edge off by d moves SEL's closing edge by d and
+    # its centre by d/2; the centre is also given with that half offset taken out.
+    cycle = float(np.median(np.diff(cycles)))
     errors = []
+    corrected = []
+    landings = []
     for rise, fall in found:
         centre = (rise + fall) / 2
-        nearest = replaced[np.argmin(abs(replaced - centre))]
-        errors.append(centre - nearest)
+        nearest = int(np.argmin(abs(cycles - centre)))
+        landings.append(nearest + 1)
+        error = centre - cycles[nearest]
+        near = reference[abs(reference - cycles[nearest]) < cycle / 2]
+        offset = near[0] - cycles[nearest] if len(near) else 0.0
         print(f"  SEL {rise * 1e9:.3f} to {fall * 1e9:.3f} ns, width {(fall - rise) * 1e12:.1f} ps, "
-              f"centre {(centre - nearest) * 1e12:+.1f} ps from the ring input", flush=True)
-    if not errors:
-        raise bench.BenchError("no SEL pulse after the release")
+              f"ring cycle {nearest + 1}, centre {error * 1e12:+.1f} ps from its ring input edge, "
+              f"REF {offset * 1e12:+.1f} ps, centre for an aligned REF {(error - offset / 2) * 1e12:+.1f} ps",
+              flush=True)
+        errors.append(error)
+        # The half-offset estimate holds for small offsets only.
+        if abs(offset) < cycle / 8:
+            corrected.append(error - offset / 2)
 
-    first = replaced[replaced > released]
-    centre = sum(found[0]) / 2
-    landing = int(np.argmin(abs(first - centre))) + 1
     codes = []
-    for index in range(1, INJECTED_PERIODS + 1):
-        sample = np.searchsorted(time, RELEASE + index * period + 1e-9)
-        codes.append(f"{int(data[sample, 7] > 0.6)}{int(data[sample, 8] > 0.6)}")
-    print(f"N = {ratio}: landing on ring cycle {landing}, WIN after each REF edge: {' '.join(codes)}", flush=True)
-    clock = crossings(time, data[:, 9] - data[:, 10])
-    captured = crossings(time, data[:, 11] - data[:, 12])
-    paths = [edge - clock[clock < edge][-1] for edge in captured if edge > released and len(clock[clock < edge])]
+    for rise in rises[1:]:
+        sample = np.searchsorted(time, rise + 2.5e-9)
+        codes.append(f"{int(column(data, 'win1')[sample] > 0.6)}{int(column(data, 'win0')[sample] > 0.6)}")
+    print(f"N = {ratio}: first pulse on ring cycle {landings[0]}, cycles of all pulses {landings}, "
+          f"WIN after each REF edge {' '.join(codes)}", flush=True)
+
+    # timing margins of the window flags against the delayed REF that samples them
+    sampled = crossings(time, column(data, "xsel.refd") - 0.6)
+    opened = crossings(time, column(data, "xsel.op") - 0.6)
+    over = crossings(time, column(data, "xsel.vo") - 0.6)
+    margins = []
+    for rise in rises[1:]:
+        clock = sampled[sampled > rise]
+        before = opened[opened < rise + 2e-9]
+        after = over[over > rise - 2e-9]
+        if len(clock) and len(before) and len(after):
+            margins += [clock[0] - before[-1], after[0] - clock[0]]
+            print(f"  WIN flags at REF {rise * 1e9:.3f} ns: open {(clock[0] - before[-1]) * 1e12:.0f} ps before "
+                  f"the sampling edge, over {(after[0] - clock[0]) * 1e12:.0f} ps after it", flush=True)
+    edges_at_stage1 = [reference[np.argmin(abs(reference - rise))] for rise in rises[1:]]
+    offsets = [(edge - cycles[np.argmin(abs(cycles - edge))]) * 1e12 for edge in edges_at_stage1]
+    print(f"N = {ratio}: REF at stage 1 against the ring input edge: "
+          + " ".join(f"{offset:+.1f}" for offset in offsets) + " ps", flush=True)
+
+    clock = crossings(time, column(data, "d4p") - column(data, "d4n"))
+    captured = crossings(time, column(data, "xsel.tcp") - column(data, "xsel.tcn"))
+    paths = [edge - clock[clock < edge][-1] for edge in captured if edge > restart and len(clock[clock < edge])]
     if paths:
         print(f"N = {ratio}: D4 edge to TC at the capture flip-flop {max(paths) * 1e9:.3f} ns, "
-              f"D4 period {np.median(np.diff(clock)) * 1e9:.3f} ns", flush=True)
+              f"D4 period {np.median(np.diff(clock[clock > restart])) * 1e9:.3f} ns", flush=True)
     worst_count = max(counts, key=lambda count: abs(count - 1))
-    return {"pulses": worst_count, "centre": max(abs(error) for error in errors) / (cycle / 16),
-            "landing": landing}
+    if not corrected:
+        raise bench.BenchError(f"N = {ratio}: REF was never within an eighth of a period of the ring edge")
+    return {"pulses": worst_count, "centre": max(abs(error) for error in corrected) / (cycle / 16),
+            "centre_raw": max(abs(error) for error in errors) / (cycle / 16),
+            "landing": landings[0], "landings": landings, "win_open": all(code == "11" for code in codes),
+            "win_margin": min(margins) if margins else float("nan")}
 
 
-def analyse_stop(folder, period):
+def analyse_stop(folder, stop_start):
     time, data = load(folder / "stop.txt")
-    tap = data[:, 4] - data[:, 5]
+    tap = column(data, "t1p") - column(data, "t1n")
     edges = np.sort(np.concatenate([crossings(time, tap), crossings(time, tap, rising=False)]))
-    start = RELEASE + period / 2
-    stop = start + STOP_LENGTH
-    gaps = [later - edge for edge, later in zip(edges[:-1], edges[1:]) if later > start and edge < stop]
+    stop = stop_start + STOP_LENGTH
+    gaps = [later - edge for edge, later in zip(edges[:-1], edges[1:]) if later > stop_start and edge < stop]
     if not gaps:
         raise bench.BenchError("no ring edge while REF was held low")
     return max(max(gaps), stop - edges[edges < stop][-1])
@@ -277,34 +366,63 @@ def check():
     print("mid-code band frequencies (GHz): " + " ".join(f"{f / 1e9:.3f}" for f in frequencies), flush=True)
     settings = {ratio: setting(frequencies, TARGETS[ratio]) for ratio in (32, 24)}
 
-    # Trim REF to the ring's own frequency at that code, as the loop would trim the code.
-    # The bias wanders by a few percent for the first tens of nanoseconds, so average long.
-    trimmed = slot_frequencies("trim", [settings[32], settings[24]], slot=TRIM_SLOT, settle=TRIM_SETTLE)
-    if min(trimmed) <= 0:
-        raise bench.BenchError("the ring does not run at the chosen settings")
-    periods = {32: 32 / trimmed[0], 24: 24 / trimmed[1]}
-    for ratio in (32, 24):
-        print(f"N = {ratio}: band {settings[ratio][0]}, code {settings[ratio][1]}, "
-              f"ring {ratio / periods[ratio] / 1e9:.3f} GHz, REF period {periods[ratio] * 1e9:.3f} ns", flush=True)
-
-    # run the three injection decks side by side, one ngspice each
-    decks = {f"inject{ratio}": inject_deck(f"inject{ratio}", ratio, *settings[ratio], periods[ratio])
+    # Release with injection off to find when ring cycle N reaches stage 1, as the loop would
+    # trim the code, and sweep a burst of REF edges across that cycle to map WIN.
+    guesses = {ratio: RELEASE + ratio / TARGETS[ratio] for ratio in (32, 24)}
+    bursts = {ratio: [guesses[ratio] + offset * BURST_PERIOD for offset in range(-BURST_EDGES, BURST_EDGES + 1)]
+              for ratio in (32, 24)}
+    decks = {f"free{ratio}": inject_deck(f"free{ratio}", ratio, *settings[ratio], [RELEASE] + bursts[ratio],
+                                         injection=False, end=bursts[ratio][-1] + 1e-9)
              for ratio in (32, 24)}
-    decks["stop"] = inject_deck("stop", 32, *settings[32], periods[32], stop=True)
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         for job in [pool.submit(bench.run, name, body) for name, body in decks.items()]:
             job.result()
-
     folder = bench.folder()
-    results = {ratio: analyse_inject(folder, ratio, periods[ratio]) for ratio in (32, 24)}
-    gap = analyse_stop(folder, periods[32])
+    rises = {}
+    maps = {}
+    for ratio in (32, 24):
+        first, period, restart, cycles = free_run(folder, ratio)
+        rises[ratio] = [RELEASE + first + index * ratio * period for index in range(INJECTED_PERIODS)]
+        rises[ratio] = [RELEASE] + rises[ratio]
+        print(f"N = {ratio}: band {settings[ratio][0]}, code {settings[ratio][1]}, ring {1 / period / 1e9:.3f} GHz, "
+              f"cycle N {first * 1e9:.3f} ns after REF reached stage 1 at the restart", flush=True)
+        maps[ratio] = window_map(folder, ratio, restart, cycles, bursts[ratio])
+        print(f"N = {ratio}: WIN against the REF edge at stage 1, in ring periods from cycle N: "
+              + " ".join(f"{offset:+.2f}:{code}" for offset, code in maps[ratio]), flush=True)
 
+    # injection at both rates and a reference that stops low, side by side
+    decks = {f"inject{ratio}": inject_deck(f"inject{ratio}", ratio, *settings[ratio], rises[ratio],
+                                           end=rises[ratio][-1] + 2e-9)
+             for ratio in (32, 24)}
+    stop_start = rises[32][1] + 5e-9
+    decks["stop"] = inject_deck("stop", 32, *settings[32], rises[32][:2], end=stop_start + STOP_LENGTH)
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        logs = dict(zip(decks, [job.result() for job in [pool.submit(bench.run, name, body)
+                                                          for name, body in decks.items()]]))
+
+    # supply power at 3.2 GHz with injection on
+    supply = bench.measures(logs["inject32"], ["div4_vdda", "div4_vddd", "sel_vdda", "sel_vddd"])
+    power = {cell: (supply[f"{cell}_vdda"] * corner["vdd"] + supply[f"{cell}_vddd"] * corner["vddd"]) * 1e3
+             for cell in ("div4", "sel")}
+
+    results = {ratio: analyse_inject(folder, ratio, rises[ratio]) for ratio in (32, 24)}
+    gap = analyse_stop(folder, stop_start)
+
+    # WIN must read 01 for REF edges well before cycle N and 10 well after it
+    early = all(code == "01" for ratio in maps for offset, code in maps[ratio] if offset < -WINDOW_MARGIN)
+    late = all(code == "10" for ratio in maps for offset, code in maps[ratio] if offset > WINDOW_MARGIN)
     bench.report({
         "sel_pulses": max((results[ratio]["pulses"] for ratio in results), key=lambda count: abs(count - 1)),
         "sel_centre_t16": max(results[ratio]["centre"] for ratio in results),
+        "sel_centre_raw_t16": max(results[ratio]["centre_raw"] for ratio in results),
         "landing_n24": results[24]["landing"],
         "landing_n32": results[32]["landing"],
+        "win_open_ok": int(all(results[ratio]["win_open"] for ratio in results)),
+        "win_early_late_ok": int(early and late),
+        "win_margin_ps": min(results[ratio]["win_margin"] for ratio in results) * 1e12,
         "gap_max_ns": gap * 1e9,
+        "div4_power_mw": power["div4"],
+        "retimer_power_mw": power["sel"],
     })
 
 

@@ -55,7 +55,7 @@ XCW7 s VSS cparasitic c=2f
 XCW8 o1 VSS cparasitic c=1f
 .ends div4_tocmos
 
-.subckt cml_div4 CKP CKN D4P D4N D4 VBN VDDA VDDD VSS
+.subckt cml_div4 CKP CKN RST D4P D4N D4 VBN VDDA VDDD VSS
 * first divide-by-2, toggles as CKP rises
 xs1 CKP CKN c1p c1n VBN VDDA VSS div4_shift
 xm1 s1n s1p c1n c1p m1p m1n VBN VDDA VSS div4_latch mt=6 lr=3.6u
@@ -68,6 +68,41 @@ xl2 m2p m2n c2n c2p D4P D4N VBN VDDA VSS div4_latch mt=4 lr=5.5u
 
 * CMOS copy for the counter
 xc D4P D4N D4 VBN VDDA VDDD VSS div4_tocmos
+
+* reset currents flow only while RST is high
+xmrs rs RST VSS VSS sg13_lv_nmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ 1 mA with a few tens of mV drop
+
+* The reset acts only while the clock stands low, so that the first CKP rise after the
+* ring restarts ends it, whenever RST falls. x rises slowly while CKP is low and falls fast.
+xrx VDDA x VSS rppd w=0.5u l=29u $ 15 k, recovers in about 1 ns, but not within a clock phase
+xcx VDDA x cap_cmim w=2.6u l=2.6u $ 10 fF, about 30 ps to the threshold at 200 uA
+xqcl VDDA VDDA x VSS npn13G2 Nx=1 $ clamp, keeps x within a Vbe of VDDA
+xqd1 cd c1p ed VSS npn13G2 Nx=1 $ discharges x while CKP is high
+xqd2 dv c1n ed VSS npn13G2 Nx=1 $ pair with xqd1
+xmd ed VBN rs VSS sg13_hv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 200 uA
+xrr VDDA xr VSS rppd w=0.5u l=5.7u $ 3 k, threshold 150 mV below VDDA
+xmr xr VBN rs VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA
+* MOS followers, because an npn follower from x would see 1.7 V once x is pulled down
+xmf VDDA x xs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ follower, about 1 V down
+xmg VDDA xr xrs VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to xmf
+xmfb xs VBN rs VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA
+xmgb xrs VBN rs VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xmfb
+
+* Cascodes and a diode keep every pair below 1.6 V collector-emitter, as their emitters
+* sit two Vbe under VDDA.
+xqc0 x VDDA cd VSS npn13G2 Nx=1 $ cascode of the discharge
+xqc1 s1n VDDA c1 VSS npn13G2 Nx=1 $ cascode of the first reset pair
+xqc2 D4N VDDA c2 VSS npn13G2 Nx=1 $ cascode of the second reset pair
+xqdv VDDA VDDA dv VSS npn13G2 Nx=1 $ diode for the unused sides
+
+* force the holding latches, S1 and D4 high, above their tails
+xqa1 c1 xs ea VSS npn13G2 Nx=1 $ pulls the first divider's output
+xqb1 dv xrs ea VSS npn13G2 Nx=1 $ pair with xqa1
+xma ea VBN rs VSS sg13_hv_nmos w=2u l=1u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 500 uA, above the 300 uA tail
+xqa2 c2 xs eb VSS npn13G2 Nx=1 $ pulls the second divider's output
+xqb2 dv xrs eb VSS npn13G2 Nx=1 $ pair with xqa2
+xmb eb VBN rs VSS sg13_hv_nmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 uA, above the 200 uA tail and no deeper, for the followers on D4N
+
 XCW1 c1p VSS cparasitic c=3f
 XCW2 c1n VSS cparasitic c=3f
 XCW3 m1p VSS cparasitic c=2f
@@ -78,4 +113,16 @@ XCW7 c2p VSS cparasitic c=2f
 XCW8 c2n VSS cparasitic c=2f
 XCW9 m2p VSS cparasitic c=2f
 XCW10 m2n VSS cparasitic c=2f
+XCW11 rs VSS cparasitic c=3f
+XCW12 x VSS cparasitic c=2f
+XCW13 ed VSS cparasitic c=1f
+XCW14 xr VSS cparasitic c=1f
+XCW15 xs VSS cparasitic c=2f
+XCW16 xrs VSS cparasitic c=2f
+XCW17 ea VSS cparasitic c=1f
+XCW18 eb VSS cparasitic c=1f
+XCW19 cd VSS cparasitic c=1f
+XCW20 c1 VSS cparasitic c=1f
+XCW21 c2 VSS cparasitic c=1f
+XCW22 dv VSS cparasitic c=2f
 .ends cml_div4

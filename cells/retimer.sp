@@ -33,6 +33,25 @@ XCW1 et VSS cparasitic c=2f
 XCW2 ec VSS cparasitic c=2f
 .ends rt_and
 
+* YP high when A is high, B high and EN high, B at the shifted level
+.subckt rt_cut AP AN BP BN EN ENB YP YN VBN VDDA VSS mt=3 lr=7.4u
+xrp VDDA YP VSS rppd w=1u l={lr} $ swing 300 mV at the tail current
+xrn VDDA YN VSS rppd w=1u l={lr} $ matched to xrp
+xq1 YN AP et VSS npn13G2 Nx=1 $ upper pair
+xq2 YP AN et VSS npn13G2 Nx=1 $ pair with xq1
+xq3 et BP ec VSS npn13G2 Nx=1 $ lower pair
+xq4 ca BN ec VSS npn13G2 Nx=1 $ pair with xq3
+xq5 YP VDDA ca VSS npn13G2 Nx=1 $ cascode as in rt_and
+* EN low turns the tail into YP, so Y stays low while the flip-flops run on
+xme ec EN ts VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide, 1.14 V drive at slow
+xmd YP ENB ts VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matched to xme
+xmt ts VBN VSS VSS sg13_hv_nmos w=2u l=1u m={mt} as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail, mt x 50 uA
+XCW1 et VSS cparasitic c=2f
+XCW2 ec VSS cparasitic c=2f
+XCW3 ca VSS cparasitic c=1f
+XCW4 ts VSS cparasitic c=2f
+.ends rt_cut
+
 .subckt rt_shift INP INN OUTP OUTN VBN VDDA VSS m=1
 xqp VDDA INP OUTP VSS npn13G2 Nx=1 $ follower, one Vbe down for a lower pair
 xqn VDDA INN OUTN VSS npn13G2 Nx=1 $ pair with xqp
@@ -56,10 +75,10 @@ XCW1 s VSS cparasitic c=2f
 * shift to about 1.0 V and 0.7 V
 xqp VDDA INP ep VSS npn13G2 Nx=1 $ follower
 xqn VDDA INN en VSS npn13G2 Nx=1 $ pair with xqp
-xrp ep gp VSS rppd w=0.5u l=27u $ 0.7 V drop at 50 uA
-xrn en gn VSS rppd w=0.5u l=27u $ matched to xrp
-xmp gp VBN VSS VSS sg13_hv_nmos w=2u l=1u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA, the flags are slow
-xmn gn VBN VSS VSS sg13_hv_nmos w=2u l=1u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xmp
+xrp ep gp VSS rppd w=0.5u l=13.5u $ 0.7 V drop at 100 uA
+xrn en gn VSS rppd w=0.5u l=13.5u $ matched to xrp
+xmp gp VBN VSS VSS sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 100 uA
+xmn gn VBN VSS VSS sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xmp
 * differential to single ended on VDDD
 xn1 d1 gp s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input pair
 xn2 d2 gn s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair with xn1
@@ -132,42 +151,48 @@ XCW1 e VSS cparasitic c=2f
 
 .subckt retimer_dummy INP INN VDDA VSS
 xin INP INN outp outn VDDA VSS rt_input
+* followers as the clock shift, biased by resistors because the dummy has no VBN
+xqp VDDA INP ep VSS npn13G2 Nx=1 $ as the clock follower
+xqn VDDA INN en VSS npn13G2 Nx=1 $ pair with xqp
+xrp ep VSS VSS rppd w=0.5u l=31u $ 16 k, about 100 uA
+xrn en VSS VSS rppd w=0.5u l=31u $ matched to xrp
 XCW1 outp VSS cparasitic c=12f
 XCW2 outn VSS cparasitic c=12f
+XCW3 ep VSS cparasitic c=10f
+XCW4 en VSS cparasitic c=10f
 .ends retimer_dummy
 
 .subckt retimer TC D4P D4N CKP CKN REF HOLD INJ_EN SELP SELN WIN0 WIN1 VBN VDDA VDDD VSS
 * gate phase, ph is high while CKN is high
+* The flip-flops' clock cph is shifted straight from the tap, one CML stage earlier than ph.
 xin CKN CKP ph phb VDDA VSS rt_input
-xsr ph phb cph cphb VBN VDDA VSS rt_shift m=2
+xsr CKN CKP cph cphb VBN VDDA VSS rt_shift m=2
 
 * terminal count to CML, captured on the rising edge of D4P
 xi1 TC tcb1 VDDD VSS rt_inv
 xtc TC tcb1 tcp tcn VBN VDDA VSS rt_tocml
-xs4 D4P D4N c4p c4n VBN VDDA VSS rt_shift m=1
-xcm tcp tcn c4n c4p m0p m0n VBN VDDA VSS rt_latch mt=1 lr=22.8u
-xcs m0p m0n c4p c4n tqp tqn VBN VDDA VSS rt_latch mt=1 lr=22.8u
+xs4 D4P D4N c4p c4n VBN VDDA VSS rt_shift m=2
+xcm tcp tcn c4n c4p m0p m0n VBN VDDA VSS rt_latch mt=4 lr=5.5u
+xcs m0p m0n c4p c4n tqp tqn VBN VDDA VSS rt_latch mt=4 lr=5.5u
 
 * cut to one ring cycle, both flip-flops change as the gate phase falls
-xam tqp tqn cph cphb amp amn VBN VDDA VSS rt_latch mt=3 lr=7.4u
-xas amp amn cphb cph ap an VBN VDDA VSS rt_latch mt=3 lr=7.4u
-xbm ap an cph cphb bmp bmn VBN VDDA VSS rt_latch mt=3 lr=7.4u
-xbs bmp bmn cphb cph bp bn VBN VDDA VSS rt_latch mt=3 lr=7.4u
+xam tqp tqn cph cphb amp amn VBN VDDA VSS rt_latch mt=4 lr=5.5u
+xas amp amn cphb cph ap an VBN VDDA VSS rt_latch mt=4 lr=5.5u
+xbm ap an cph cphb bmp bmn VBN VDDA VSS rt_latch mt=4 lr=5.5u
+xbs bmp bmn cphb cph bp bn VBN VDDA VSS rt_latch mt=4 lr=5.5u
 xsb bp bn bsp bsn VBN VDDA VSS rt_shift m=2
-xg1 ap an bsn bsp pp pn VBN VDDA VSS rt_and mt=3 lr=7.4u
+xg1 ap an bsn bsp INJ_EN injb pp pn VBN VDDA VSS rt_cut mt=4 lr=5.5u
 
-* one-shot, sets B after P has been high about 1 ns, or while INJ_EN is low
+* one-shot, sets B after P has been high about 1 ns
 * B's slave holds while the ring stands, so the cut pulse stays ended after the RC recovers.
 xqx1 xo pp ex VSS npn13G2 Nx=1 $ sinks 50 uA from the RC while P is high
 xqx2 VDDA pn ex VSS npn13G2 Nx=1 $ pair with xqx1
 xmx ex VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA, 0.3 V across the one-shot resistor
 xrx VDDA xo VSS rppd w=0.5u l=11.5u $ 6 k, with xcx 1 ns
 xcx VDDA xo cap_cmim w=10.5u l=10.5u $ 167 fF
-xmi1 xo injb xi VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
-xmi2 xi VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA holds the one-shot fired
 xqo1 bn xr1 eo VSS npn13G2 Nx=1 $ override, fired when xo falls below xr1
 xqo2 VDDA xo eo VSS npn13G2 Nx=1 $ pair with xqo1
-xmo eo VBN VSS VSS sg13_hv_nmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the latch tail, so it wins
+xmo eo VBN VSS VSS sg13_hv_nmos w=2u l=1u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the latch tail, so it wins
 
 * thresholds, 63 % of 0.3 V and 80 % of 0.5 V
 xra VDDA xr1 VSS rppd w=0.5u l=7.3u $ 0.19 V at 50 uA
@@ -191,28 +216,34 @@ xqt1 hp xr2 et VSS npn13G2 Nx=1 $ override, clears the hold latch
 xqt2 VDDA zo et VSS npn13G2 Nx=1 $ pair with xqt1
 xmt et VBN VSS VSS sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the latch tail
 
-* select, SEL = gate phase and (hold or P), P on the fast upper pair
+* select, SEL = gate phase and (hold or P), both late inputs on upper pairs
 xsh hp hn hsp hsn VBN VDDA VSS rt_shift m=1
-xg4 pn pp hsn hsp zp zn VBN VDDA VSS rt_and mt=3 lr=7.4u
-xsy zn zp ysp ysn VBN VDDA VSS rt_shift m=2
-xg5 ph phb ysp ysn SELP SELN VBN VDDA VSS rt_and mt=6 lr=3.6u
+xg4 pn pp hsn hsp zp zn VBN VDDA VSS rt_and mt=4 lr=5.5u
+xsg ph phb gp gn VBN VDDA VSS rt_shift m=2
+xg5 zn zp gp gn SELP SELN VBN VDDA VSS rt_and mt=6 lr=3.6u
 
 * injection enable
 xi5 INJ_EN injb VDDD VSS rt_inv
 
-* window flags, cleared by TC or HOLD
+* window flags, cleared by TC or HOLD until A rises
 xca ap an ac VBN VDDA VDDD VSS rt_tocmos
 xcb bp bn bc VBN VDDA VDDD VSS rt_tocmos
 xg6 TC HOLD clrn VDDD VSS rt_nor2
-xi6 clrn clr VDDD VSS rt_inv
+xg11 clrn ac clr VDDD VSS rt_nor2
 xg7 clr ob op VDDD VSS rt_nor2
 xg8 ac op ob VDDD VSS rt_nor2
 xg9 clr vb vo VDDD VSS rt_nor2
 xg10 bc vo vb VDDD VSS rt_nor2
 
-* samplers on the rising edge of REF
-xf1 op REF w1q w1qb VDDD VSS rt_dff
-xf0 vo REF w0q w0qb VDDD VSS rt_dff
+* Sample the flags on REF delayed through a copy of their converter, so that WIN tells
+* where the ring stood at the REF edge and not one converter delay earlier.
+xi9 REF refb VDDD VSS rt_inv
+xrc REF refb rcp rcn VBN VDDA VSS rt_tocml
+xrd rcp rcn rfa VBN VDDA VDDD VSS rt_tocmos
+xi10 rfa rfb VDDD VSS rt_inv
+xi11 rfb refd VDDD VSS rt_inv
+xf1 op refd w1q w1qb VDDD VSS rt_dff
+xf0 vo refd w0q w0qb VDDD VSS rt_dff
 xi7 w1qb WIN1 VDDD VSS rt_inv
 xi8 w0q WIN0 VDDD VSS rt_inv
 
@@ -244,7 +275,6 @@ XCW26 pn VSS cparasitic c=2f
 XCW27 hsp VSS cparasitic c=2f
 XCW28 hsn VSS cparasitic c=2f
 XCW29 xo VSS cparasitic c=2f
-XCW30 xi VSS cparasitic c=1f
 XCW31 ex VSS cparasitic c=1f
 XCW32 eo VSS cparasitic c=1f
 XCW33 xr1 VSS cparasitic c=2f
@@ -261,8 +291,8 @@ XCW43 zs VSS cparasitic c=1f
 XCW44 et VSS cparasitic c=1f
 XCW45 zp VSS cparasitic c=2f
 XCW46 zn VSS cparasitic c=2f
-XCW47 ysp VSS cparasitic c=2f
-XCW48 ysn VSS cparasitic c=2f
+XCW47 gp VSS cparasitic c=2f
+XCW48 gn VSS cparasitic c=2f
 XCW49 injb VSS cparasitic c=1f
 XCW50 ac VSS cparasitic c=1f
 XCW51 bc VSS cparasitic c=1f
@@ -276,4 +306,10 @@ XCW58 w1q VSS cparasitic c=1f
 XCW59 w1qb VSS cparasitic c=1f
 XCW60 w0q VSS cparasitic c=1f
 XCW61 w0qb VSS cparasitic c=1f
+XCW62 refb VSS cparasitic c=1f
+XCW63 rcp VSS cparasitic c=2f
+XCW64 rcn VSS cparasitic c=2f
+XCW65 refd VSS cparasitic c=1f
+XCW66 rfa VSS cparasitic c=1f
+XCW67 rfb VSS cparasitic c=1f
 .ends retimer

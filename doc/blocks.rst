@@ -75,9 +75,9 @@ mux_stage
 
 ring
   Stage 1's ring input is stage 4's output, crossed. The nets ``s4p`` and ``s4n`` inside
-  ``ring`` are that input (stage 1's INP and INN), so the replaced edge is the rising edge of
-  s4p minus s4n, which is a falling edge of stage 4's P output. T1 to T4 are the tap buffer
-  outputs of stages 1 to 4.
+  ``ring`` are stage 4's outputs, and stage 1 takes INP from s4n and INN from s4p, so the
+  replaced edge is the rising edge of s4n minus s4p, a falling edge of stage 4's P output.
+  T1 to T4 are the tap buffer outputs of stages 1 to 4.
 
 ref_buffer
   REF rising gives RP minus RN rising.
@@ -104,7 +104,8 @@ retimer
   ends any SEL pulse after about 1 ns. HOLD high forces SEL high, and the first stage 1
   edge after REF rises clears it. With HOLD low, INJ_EN low keeps SEL low. WIN1, WIN0 are sampled on each
   REF rising edge: 01 when the SEL window has not opened, 11 when it is open and 10 when it
-  is over.
+  is over. The window flags span one ring cycle around the replaced edge, and they keep
+  running while INJ_EN is low.
 
 tail_dac
   CODE (C9 is the MSB) and BAND (B2 is the MSB) are latched together on the falling edge of

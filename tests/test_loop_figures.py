@@ -33,7 +33,7 @@ def write(path, lock_error=7e-12, i_offset=0.2, q_offset=-0.1, early=None, drop=
     early = VDDD * (period % 2) if early is None else early(period)
     hold = np.where((time > RELEASE - 10e-9) & (time < RELEASE), VDDD, 0.0)
     columns = {
-        "time": time, "v(xana.xring.s4p)": ring / 2, "v(xana.xring.s4n)": -ring / 2,
+        "time": time, "v(xana.xring.s4p)": -ring / 2, "v(xana.xring.s4n)": ring / 2,
         "v(xana.rp)": reference / 2, "v(xana.rn)": -reference / 2,
         "v(ckip)": out_i / 2, "v(ckin)": -out_i / 2, "v(ckqp)": out_q / 2, "v(ckqn)": -out_q / 2,
         "v(early)": early, "v(hold)": hold, "v(gear0)": 0 * time, "v(gear1)": VDDD + 0 * time,
