@@ -1,101 +1,16 @@
 * Tail DAC and bias reference
 
-* 1.2 V to VDDA level shifter
-.subckt tail_dac_shift in out vdda vddd vss
-* input buffers on VDDD
-XBN1 inb in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ plain lv inverter
-XBP1 inb in vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos for balance
-XBN2 inx inb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ restores the true phase
-XBP2 inx inb vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos for balance
-* cross-coupled pair
-XPN1 low inx vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide, gate sees only VDDD
-XPN2 high inb vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide, gate sees only VDDD
-XPP1 low high vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak so the nmos wins at slow
-XPP2 high low vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak so the nmos wins at slow
-* output inverter
-XON out low vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives decoder or flop input
-XOP out low vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos
-XCW1 inb vss cparasitic c=2f
-XCW2 inx vss cparasitic c=2f
-XCW3 low vss cparasitic c=2f
-XCW4 high vss cparasitic c=2f
-.ends tail_dac_shift
-
-* Two-input AND on VDDA
-.subckt tail_dac_and2 a b y vdda vss
-XN1 nand a mid vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, so wider
-XN2 mid b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, so wider
-XP1 nand a vdda vdda sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ minimum logic pmos
-XP2 nand b vdda vdda sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ minimum logic pmos
-XN3 y nand vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic nmos
-XP3 y nand vdda vdda sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ minimum logic pmos
-XCW1 nand vss cparasitic c=2f
-XCW2 mid vss cparasitic c=1f
-.ends tail_dac_and2
-
-* Two-input OR on VDDA
-.subckt tail_dac_or2 a b y vdda vss
-XN1 nor a vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic nmos
-XN2 nor b vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic nmos
-XP1 mid a vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so wider
-XP2 nor b mid vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so wider
-XN3 y nor vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic nmos
-XP3 y nor vdda vdda sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ minimum logic pmos
-XCW1 nor vss cparasitic c=2f
-XCW2 mid vss cparasitic c=1f
-.ends tail_dac_or2
-
-* Static flip-flop, captures d on the falling edge of ck
-.subckt tail_dac_flop d ck ckb on off vdda vss
-* master, open while ck is high
-XT1N d ck m1 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ transmission gate
-XT1P d ckb m1 vdda sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ transmission gate
-XI1N m2 m1 vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic nmos
-XI1P m2 m1 vdda vdda sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ minimum logic pmos
-XI2N m3 m2 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper
-XI2P m3 m2 vdda vdda sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper
-XT2N m3 ckb m1 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper gate
-XT2P m3 ck m1 vdda sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper gate
-* slave, open while ck is low
-XT3N m2 ckb s1 vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ transmission gate
-XT3P m2 ck s1 vdda sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ transmission gate
-XI3N s2 s1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the output stage
-XI3P s2 s1 vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos
-XI4N s3 s2 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper
-XI4P s3 s2 vdda vdda sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper
-XT4N s3 ck s1 vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper gate
-XT4P s3 ckb s1 vdda sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper gate
-* switch drivers, on is low while the bit is set
-XDN1 on s2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 100 fF of switch gates
-XDP1 on s2 vdda vdda sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the nmos
-XDN2 off s1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 100 fF of switch gates
-XDP2 off s1 vdda vdda sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the nmos
-XCW1 m1 vss cparasitic c=1f
-XCW2 m2 vss cparasitic c=2f
-XCW3 m3 vss cparasitic c=1f
-XCW4 s1 vss cparasitic c=2f
-XCW5 s2 vss cparasitic c=2f
-XCW6 s3 vss cparasitic c=1f
-.ends tail_dac_flop
-
-* Current cell of UNITS unit sources, steered to out or dump
-.subckt tail_dac_cell out dump on off pbias pcasc vdda vss units=1
-XS source pbias vdda vdda sg13_hv_pmos w=0.3u l=1.2u m={units} as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit source, 39 nA
-XC mid pcasc source vdda sg13_hv_pmos w=0.3u l=0.4u m={units} as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit cascode
-XO out on mid vdda sg13_hv_pmos w=0.6u l=0.4u m={units} as=0.204p ad=0.204p ps=1.88u pd=1.88u $ switch to the output
-XD dump off mid vdda sg13_hv_pmos w=0.6u l=0.4u m={units} as=0.204p ad=0.204p ps=1.88u pd=1.88u $ switch to the dump
-* Half-size dummy on the output, driven in antiphase, takes back the switch's channel charge.
-XM out off out vdda sg13_hv_pmos w=0.3u l=0.4u m={units} as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the switch
-* Wire load grows with the cell so that every cell stays a scaled copy of the unit.
-XCW1 source vss cparasitic c={0.25f*units}
-XCW2 mid vss cparasitic c={0.25f*units}
-.ends tail_dac_cell
-
-* Gate load that pads a small binary cell to one segment
-.subckt tail_dac_pad on off vdda units=1
-XO vdda on vdda vdda sg13_hv_pmos w=0.6u l=0.4u m={units} as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as the output switch
-XD vdda off vdda vdda sg13_hv_pmos w=0.9u l=0.4u m={units} as=0.306p ad=0.306p ps=2.48u pd=2.48u $ as dump switch plus dummy
-.ends tail_dac_pad
+* Latch and level shift, transparent while en is high
+* While en is low only the pmos of the high side is on, so the low output is held by its
+* own charge. REF must keep running or rest low.
+.subckt tail_dac_latch d en dp dn vdda vss
+XPP dp dn vdda vdda sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, loses to the nmos at slow
+XPN dn dp vdda vdda sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, loses to the nmos at slow
+XNP dp en d vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes a low d
+XND dn d mid vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so wider
+XNE mid en vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so wider
+XCW1 mid vss cparasitic c=1f
+.ends tail_dac_latch
 
 .subckt tail_dac REF C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 B0 B1 B2 IDAC IREF VBN BH0 BH1 BH2 VDDA VDDD VSS
 
@@ -111,16 +26,17 @@ XNB bdrain ngate bsource2 VSS sg13_hv_nmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.
 XRB bsource2 VSS VSS rppd w=0.5u l=40u $ sets the core current
 
 * Start-up, off once ngate is up
-XST1 start VSS VDDA VDDA sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, under 1 uA
-XST2 start ngate VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ overpowers XST1 when running
+XST1 start VSS VDDA VDDA sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, a few uA
+XST2 start ngate VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide, holds start under 50 mV against XST1
 XST3 pgate start VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls the pmos gates down
 XST4 pcasc start VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ opens the pmos cascodes
+XST5 pbias start VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ speeds up the DAC gates at power-up
 
 * Cascode gates
 XPN ncasc pgate VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2.5 uA, no cascode so it starts
 XNN ncasc ncasc VSS VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, about 1.26 V
 XNP pcasc ngate VSS VSS sg13_hv_nmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four nmos units, 10 uA for the cascode gate load
-XPP pcasc pcasc VDDA VDDA sg13_hv_pmos w=1u l=1u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1 V below VDDA
+XPP pcasc pcasc VDDA VDDA sg13_hv_pmos w=1u l=1u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ puts the unit sources 0.28 V below VDDA
 
 * Vbe over R branch
 XPV vsource pgate VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=128 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ core current into the npn
@@ -161,119 +77,191 @@ XBPC VBN pcasc bsource3 VDDA sg13_hv_pmos w=0.3u l=0.4u m=1280 as=0.102p ad=0.10
 XBNC VBN vcasc vdrain VSS sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ wide, holds vdrain near 0.8 V
 XBN vdrain VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the tail device of the contract
 
-* Level shifters
-XLR REF refh VDDA VDDD VSS tail_dac_shift
-XL0 C0 c0h VDDA VDDD VSS tail_dac_shift
-XL1 C1 c1h VDDA VDDD VSS tail_dac_shift
-XL2 C2 c2h VDDA VDDD VSS tail_dac_shift
-XL3 C3 c3h VDDA VDDD VSS tail_dac_shift
-XL4 C4 c4h VDDA VDDD VSS tail_dac_shift
-XL5 C5 c5h VDDA VDDD VSS tail_dac_shift
-XL6 C6 c6h VDDA VDDD VSS tail_dac_shift
-XL7 C7 c7h VDDA VDDD VSS tail_dac_shift
-XL8 C8 c8h VDDA VDDD VSS tail_dac_shift
-XL9 C9 c9h VDDA VDDD VSS tail_dac_shift
-XLB0 B0 b0h VDDA VDDD VSS tail_dac_shift
-XLB1 B1 b1h VDDA VDDD VSS tail_dac_shift
-XLB2 B2 b2h VDDA VDDD VSS tail_dac_shift
 
-* Clock drivers
-XKN1 clockb refh VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the second stage
-XKP1 clockb refh VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the nmos
-XKN2 clock clockb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 24 flops, about 100 fF
-XKP2 clock clockb VDDA VDDA sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the nmos
-XKN3 clockn clock VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 24 flops, about 100 fF
-XKP3 clockn clock VDDA VDDA sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the nmos
+* Latch enable, high while REF is low
+XEN enable REF VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 28 latch gates
+XEP enable REF VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the nmos
 
-* Thermometer decoder of C9..C6
-XW1 c7h c6h w1 VDDA VSS tail_dac_or2
-XW3 c7h c6h w3 VDDA VSS tail_dac_and2
-XU1 c8h w1 u1 VDDA VSS tail_dac_or2
-XU2 c8h c7h u2 VDDA VSS tail_dac_or2
-XU3 c8h w3 u3 VDDA VSS tail_dac_or2
-XU5 c8h w1 u5 VDDA VSS tail_dac_and2
-XU6 c8h c7h u6 VDDA VSS tail_dac_and2
-XU7 c8h w3 u7 VDDA VSS tail_dac_and2
-XT1 c9h u1 t1 VDDA VSS tail_dac_or2
-XT2 c9h u2 t2 VDDA VSS tail_dac_or2
-XT3 c9h u3 t3 VDDA VSS tail_dac_or2
-XT4 c9h c8h t4 VDDA VSS tail_dac_or2
-XT5 c9h u5 t5 VDDA VSS tail_dac_or2
-XT6 c9h u6 t6 VDDA VSS tail_dac_or2
-XT7 c9h u7 t7 VDDA VSS tail_dac_or2
-XT9 c9h u1 t9 VDDA VSS tail_dac_and2
-XT10 c9h u2 t10 VDDA VSS tail_dac_and2
-XT11 c9h u3 t11 VDDA VSS tail_dac_and2
-XT12 c9h c8h t12 VDDA VSS tail_dac_and2
-XT13 c9h u5 t13 VDDA VSS tail_dac_and2
-XT14 c9h u6 t14 VDDA VSS tail_dac_and2
-XT15 c9h u7 t15 VDDA VSS tail_dac_and2
+* Low pair of the segment code
+XNO1 none76 C7 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sinks a latch input
+XNO2 none76 C6 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sinks a latch input
+XPO1 nor76 C7 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so wider
+XPO2 none76 C6 nor76 VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so wider
+XNA1 both76 C7 nand76 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so wider
+XNA2 nand76 C6 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so wider
+XPA1 both76 C7 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic pmos
+XPA2 both76 C6 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum logic pmos
 
-* Latch every switch on one clock edge
-XF0 c0h clock clockn on0 off0 VDDA VSS tail_dac_flop
-XF1 c1h clock clockn on1 off1 VDDA VSS tail_dac_flop
-XF2 c2h clock clockn on2 off2 VDDA VSS tail_dac_flop
-XF3 c3h clock clockn on3 off3 VDDA VSS tail_dac_flop
-XF4 c4h clock clockn on4 off4 VDDA VSS tail_dac_flop
-XF5 c5h clock clockn on5 off5 VDDA VSS tail_dac_flop
-XFS1 t1 clock clockn ons1 offs1 VDDA VSS tail_dac_flop
-XFS2 t2 clock clockn ons2 offs2 VDDA VSS tail_dac_flop
-XFS3 t3 clock clockn ons3 offs3 VDDA VSS tail_dac_flop
-XFS4 t4 clock clockn ons4 offs4 VDDA VSS tail_dac_flop
-XFS5 t5 clock clockn ons5 offs5 VDDA VSS tail_dac_flop
-XFS6 t6 clock clockn ons6 offs6 VDDA VSS tail_dac_flop
-XFS7 t7 clock clockn ons7 offs7 VDDA VSS tail_dac_flop
-XFS8 c9h clock clockn ons8 offs8 VDDA VSS tail_dac_flop
-XFS9 t9 clock clockn ons9 offs9 VDDA VSS tail_dac_flop
-XFS10 t10 clock clockn ons10 offs10 VDDA VSS tail_dac_flop
-XFS11 t11 clock clockn ons11 offs11 VDDA VSS tail_dac_flop
-XFS12 t12 clock clockn ons12 offs12 VDDA VSS tail_dac_flop
-XFS13 t13 clock clockn ons13 offs13 VDDA VSS tail_dac_flop
-XFS14 t14 clock clockn ons14 offs14 VDDA VSS tail_dac_flop
-XFS15 t15 clock clockn ons15 offs15 VDDA VSS tail_dac_flop
-XFB0 b0h clock clockn bandn0 BH0 VDDA VSS tail_dac_flop
-XFB1 b1h clock clockn bandn1 BH1 VDDA VSS tail_dac_flop
-XFB2 b2h clock clockn bandn2 BH2 VDDA VSS tail_dac_flop
+* Latches, one per switch control
+XL9 C9 enable off9 on9 VDDA VSS tail_dac_latch
+XL8 C8 enable off8 on8 VDDA VSS tail_dac_latch
+XLT1 none76 enable ont1 offt1 VDDA VSS tail_dac_latch
+XLT2 C7 enable offt2 ont2 VDDA VSS tail_dac_latch
+XLT3 both76 enable ont3 offt3 VDDA VSS tail_dac_latch
+XL0 C0 enable off0 on0 VDDA VSS tail_dac_latch
+XL1 C1 enable off1 on1 VDDA VSS tail_dac_latch
+XL2 C2 enable off2 on2 VDDA VSS tail_dac_latch
+XL3 C3 enable off3 on3 VDDA VSS tail_dac_latch
+XL4 C4 enable off4 on4 VDDA VSS tail_dac_latch
+XL5 C5 enable off5 on5 VDDA VSS tail_dac_latch
+XLB0 B0 enable band0 bandn0 VDDA VSS tail_dac_latch
+XLB1 B1 enable band1 bandn1 VDDA VSS tail_dac_latch
+XLB2 B2 enable band2 bandn2 VDDA VSS tail_dac_latch
 
-* Binary cells and their padding
-XC0 IDAC dump on0 off0 pbias pcasc VDDA VSS tail_dac_cell units=1
-XC1 IDAC dump on1 off1 pbias pcasc VDDA VSS tail_dac_cell units=2
-XC2 IDAC dump on2 off2 pbias pcasc VDDA VSS tail_dac_cell units=4
-XC3 IDAC dump on3 off3 pbias pcasc VDDA VSS tail_dac_cell units=8
-XC4 IDAC dump on4 off4 pbias pcasc VDDA VSS tail_dac_cell units=16
-XC5 IDAC dump on5 off5 pbias pcasc VDDA VSS tail_dac_cell units=32
-XP0 on0 off0 VDDA tail_dac_pad units=63
-XP1 on1 off1 VDDA tail_dac_pad units=62
-XP2 on2 off2 VDDA tail_dac_pad units=60
-XP3 on3 off3 VDDA tail_dac_pad units=56
-XP4 on4 off4 VDDA tail_dac_pad units=48
-XP5 on5 off5 VDDA tail_dac_pad units=32
+* Band outputs
+XHN0 BH0 bandn0 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cap bank switch gates
+XHP0 BH0 bandn0 VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos
+XHN1 BH1 bandn1 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cap bank switch gates
+XHP1 BH1 bandn1 VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos
+XHN2 BH2 bandn2 VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cap bank switch gates
+XHP2 BH2 bandn2 VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos
 
-* Unary segments of 64 units
-XS1 IDAC dump ons1 offs1 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS2 IDAC dump ons2 offs2 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS3 IDAC dump ons3 offs3 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS4 IDAC dump ons4 offs4 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS5 IDAC dump ons5 offs5 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS6 IDAC dump ons6 offs6 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS7 IDAC dump ons7 offs7 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS8 IDAC dump ons8 offs8 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS9 IDAC dump ons9 offs9 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS10 IDAC dump ons10 offs10 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS11 IDAC dump ons11 offs11 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS12 IDAC dump ons12 offs12 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS13 IDAC dump ons13 offs13 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS14 IDAC dump ons14 offs14 pbias pcasc VDDA VSS tail_dac_cell units=64
-XS15 IDAC dump ons15 offs15 pbias pcasc VDDA VSS tail_dac_cell units=64
+* Output and dump cascodes
+* The unit sources see the same drain voltage in both states, so a cell's weight does not
+* depend on its state and the switches need no matching.
+XCI IDAC pcasc isum VDDA sg13_hv_pmos w=0.3u l=0.4u m=4604 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ unit cascodes of offset plus mid code
+XCD dump pcasc dsum VDDA sg13_hv_pmos w=0.3u l=0.4u m=576 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same density at mid code
+XDD dump dump VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dump sink
 
-* Offset of 4092 units, always on
-* Its idle dump switch goes to IDAC so that the dump node stays light and fast.
-XOFF IDAC IDAC VSS VDDA pbias pcasc VDDA VSS tail_dac_cell units=4092
+* Offset and standing dump current
+XOFF isum pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=4092 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 4092 units, always on
+XSTAND dsum pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeps the dump cascode on at code 1023
 
-* Dump, near IDAC at mid code
-* A standing 2.5 uA keeps the dump diode out of weak inversion at the top codes.
-XDB dump dump VSS VDDA pbias pcasc VDDA VSS tail_dac_cell units=64
-XDD dump dump VSS VSS sg13_hv_nmos w=0.86u l=1u as=0.2924p ad=0.2924p ps=2.4u pd=2.4u $ 22.5 uA at mid code, at the voltage of 180 uA in w=8u
+* Binary cells
+XB0 bit0 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one unit
+XB0I isum on0 bit0 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the output
+XB0D dsum off0 bit0 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the dump
+XB1 bit1 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2 units
+XB1I isum on1 bit1 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the output
+XB1D dsum off1 bit1 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the dump
+XB2 bit2 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 4 units
+XB2I isum on2 bit2 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the output
+XB2D dsum off2 bit2 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the dump
+XB3 bit3 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 8 units
+XB3I isum on3 bit3 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the output
+XB3D dsum off3 bit3 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the dump
+XB4 bit4 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 16 units
+XB4I isum on4 bit4 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the output
+XB4D dsum off4 bit4 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the dump
+XB5 bit5 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 32 units
+XB5I isum on5 bit5 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the output
+XB5D dsum off5 bit5 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to the dump
+
+* Unary segments
+* Each segment decodes C9, C8 and the low pair itself in its two switch networks, so
+* that the thermometer code needs no gates of its own.
+* segment 1, on from code 64
+XS1 seg1 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS1I isum on9 seg1 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS1J isum on8 seg1 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS1K isum ont1 seg1 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS1D seg1d off9 seg1 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS1E seg1e off8 seg1d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS1F dsum offt1 seg1e VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 2, on from code 128
+XS2 seg2 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS2I isum on9 seg2 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS2J isum on8 seg2 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS2K isum ont2 seg2 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS2D seg2d off9 seg2 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS2E seg2e off8 seg2d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS2F dsum offt2 seg2e VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 3, on from code 192
+XS3 seg3 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS3I isum on9 seg3 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS3J isum on8 seg3 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS3K isum ont3 seg3 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS3D seg3d off9 seg3 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS3E seg3e off8 seg3d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS3F dsum offt3 seg3e VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 4, on from code 256
+XS4 seg4 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS4I isum on9 seg4 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS4D dsum off9 seg4 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 5, on from code 320
+XS5 seg5 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS5I isum on9 seg5 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS5J seg5i on8 seg5 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS5K isum ont1 seg5i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS5D seg5d off9 seg5 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS5E dsum off8 seg5d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS5F dsum offt1 seg5d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 6, on from code 384
+XS6 seg6 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS6I isum on9 seg6 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS6J seg6i on8 seg6 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS6K isum ont2 seg6i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS6D seg6d off9 seg6 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS6E dsum off8 seg6d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS6F dsum offt2 seg6d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 7, on from code 448
+XS7 seg7 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS7I isum on9 seg7 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS7J seg7i on8 seg7 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS7K isum ont3 seg7i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS7D seg7d off9 seg7 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS7E dsum off8 seg7d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS7F dsum offt3 seg7d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 8, on from code 512
+XS8 seg8 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS8I isum on9 seg8 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS8J isum on8 seg8 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS8D seg8d off9 seg8 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS8E dsum off8 seg8d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 9, on from code 576
+XS9 seg9 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS9I seg9i on9 seg9 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS9J isum on8 seg9i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS9K isum ont1 seg9i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS9D dsum off9 seg9 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS9E seg9d off8 seg9 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS9F dsum offt1 seg9d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 10, on from code 640
+XS10 seg10 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS10I seg10i on9 seg10 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS10J isum on8 seg10i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS10K isum ont2 seg10i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS10D dsum off9 seg10 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS10E seg10d off8 seg10 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS10F dsum offt2 seg10d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 11, on from code 704
+XS11 seg11 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS11I seg11i on9 seg11 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS11J isum on8 seg11i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS11K isum ont3 seg11i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS11D dsum off9 seg11 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS11E seg11d off8 seg11 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS11F dsum offt3 seg11d VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 12, on from code 768
+XS12 seg12 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS12I seg12i on9 seg12 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS12J isum on8 seg12i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS12D dsum off9 seg12 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS12E dsum off8 seg12 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 13, on from code 832
+XS13 seg13 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS13I seg13i on9 seg13 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS13J seg13j on8 seg13i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS13K isum ont1 seg13j VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS13D dsum off9 seg13 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS13E dsum off8 seg13 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS13F dsum offt1 seg13 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 14, on from code 896
+XS14 seg14 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS14I seg14i on9 seg14 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS14J seg14j on8 seg14i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS14K isum ont2 seg14j VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS14D dsum off9 seg14 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS14E dsum off8 seg14 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS14F dsum offt2 seg14 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+* segment 15, on from code 960
+XS15 seg15 pbias VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 64 units, 2.5 uA
+XS15I seg15i on9 seg15 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS15J seg15j on8 seg15i VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS15K isum ont3 seg15j VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS15D dsum off9 seg15 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS15E dsum off8 seg15 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
+XS15F dsum offt3 seg15 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 mV at 2.5 uA
 
 * Wire load
 XCW1 asource VSS cparasitic c=2f
@@ -302,92 +290,90 @@ XCW23 pbias VSS cparasitic c=10f
 XCW24 dsource VSS cparasitic c=2f
 XCW25 bsource3 VSS cparasitic c=2f
 XCW26 vdrain VSS cparasitic c=2f
-XCW27 dump VSS cparasitic c=10f
-XCW28 refh VSS cparasitic c=2f
-XCW29 clockb VSS cparasitic c=2f
-XCW30 clock VSS cparasitic c=20f
-XCW31 clockn VSS cparasitic c=20f
-XCW32 c0h VSS cparasitic c=2f
-XCW33 c1h VSS cparasitic c=2f
-XCW34 c2h VSS cparasitic c=2f
-XCW35 c3h VSS cparasitic c=2f
-XCW36 c4h VSS cparasitic c=2f
-XCW37 c5h VSS cparasitic c=2f
-XCW38 c6h VSS cparasitic c=2f
-XCW39 c7h VSS cparasitic c=3f
-XCW40 c8h VSS cparasitic c=4f
-XCW41 c9h VSS cparasitic c=5f
-XCW42 b0h VSS cparasitic c=2f
-XCW43 b1h VSS cparasitic c=2f
-XCW44 b2h VSS cparasitic c=2f
-XCW45 w1 VSS cparasitic c=2f
-XCW46 w3 VSS cparasitic c=2f
-XCW47 u1 VSS cparasitic c=2f
-XCW48 u2 VSS cparasitic c=2f
-XCW49 u3 VSS cparasitic c=2f
-XCW50 u5 VSS cparasitic c=2f
-XCW51 u6 VSS cparasitic c=2f
-XCW52 u7 VSS cparasitic c=2f
-XCW53 t1 VSS cparasitic c=2f
-XCW54 t2 VSS cparasitic c=2f
-XCW55 t3 VSS cparasitic c=2f
-XCW56 t4 VSS cparasitic c=2f
-XCW57 t5 VSS cparasitic c=2f
-XCW58 t6 VSS cparasitic c=2f
-XCW59 t7 VSS cparasitic c=2f
-XCW60 t9 VSS cparasitic c=2f
-XCW61 t10 VSS cparasitic c=2f
-XCW62 t11 VSS cparasitic c=2f
-XCW63 t12 VSS cparasitic c=2f
-XCW64 t13 VSS cparasitic c=2f
-XCW65 t14 VSS cparasitic c=2f
-XCW66 t15 VSS cparasitic c=2f
-XCW68 bandn0 VSS cparasitic c=2f
-XCW69 bandn1 VSS cparasitic c=2f
-XCW70 bandn2 VSS cparasitic c=2f
-XCW113 vcasc VSS cparasitic c=2f
-XCW114 vstack VSS cparasitic c=2f
-XCW71 on0 VSS cparasitic c=5f
-XCW72 on1 VSS cparasitic c=5f
-XCW73 on2 VSS cparasitic c=5f
-XCW74 on3 VSS cparasitic c=5f
-XCW75 on4 VSS cparasitic c=5f
-XCW76 on5 VSS cparasitic c=5f
-XCW77 off0 VSS cparasitic c=5f
-XCW78 off1 VSS cparasitic c=5f
-XCW79 off2 VSS cparasitic c=5f
-XCW80 off3 VSS cparasitic c=5f
-XCW81 off4 VSS cparasitic c=5f
-XCW82 off5 VSS cparasitic c=5f
-XCW83 ons1 VSS cparasitic c=5f
-XCW84 ons2 VSS cparasitic c=5f
-XCW85 ons3 VSS cparasitic c=5f
-XCW86 ons4 VSS cparasitic c=5f
-XCW87 ons5 VSS cparasitic c=5f
-XCW88 ons6 VSS cparasitic c=5f
-XCW89 ons7 VSS cparasitic c=5f
-XCW90 ons8 VSS cparasitic c=5f
-XCW91 ons9 VSS cparasitic c=5f
-XCW92 ons10 VSS cparasitic c=5f
-XCW93 ons11 VSS cparasitic c=5f
-XCW94 ons12 VSS cparasitic c=5f
-XCW95 ons13 VSS cparasitic c=5f
-XCW96 ons14 VSS cparasitic c=5f
-XCW97 ons15 VSS cparasitic c=5f
-XCW98 offs1 VSS cparasitic c=5f
-XCW99 offs2 VSS cparasitic c=5f
-XCW100 offs3 VSS cparasitic c=5f
-XCW101 offs4 VSS cparasitic c=5f
-XCW102 offs5 VSS cparasitic c=5f
-XCW103 offs6 VSS cparasitic c=5f
-XCW104 offs7 VSS cparasitic c=5f
-XCW105 offs8 VSS cparasitic c=5f
-XCW106 offs9 VSS cparasitic c=5f
-XCW107 offs10 VSS cparasitic c=5f
-XCW108 offs11 VSS cparasitic c=5f
-XCW109 offs12 VSS cparasitic c=5f
-XCW110 offs13 VSS cparasitic c=5f
-XCW111 offs14 VSS cparasitic c=5f
-XCW112 offs15 VSS cparasitic c=5f
+XCW27 vcasc VSS cparasitic c=2f
+XCW28 vstack VSS cparasitic c=2f
+XCW100 seg1 VSS cparasitic c=2f
+XCW101 seg1d VSS cparasitic c=2f
+XCW102 seg1e VSS cparasitic c=2f
+XCW103 seg2 VSS cparasitic c=2f
+XCW104 seg2d VSS cparasitic c=2f
+XCW105 seg2e VSS cparasitic c=2f
+XCW106 seg3 VSS cparasitic c=2f
+XCW107 seg3d VSS cparasitic c=2f
+XCW108 seg3e VSS cparasitic c=2f
+XCW109 seg4 VSS cparasitic c=2f
+XCW110 seg5 VSS cparasitic c=2f
+XCW111 seg5i VSS cparasitic c=2f
+XCW112 seg5d VSS cparasitic c=2f
+XCW113 seg6 VSS cparasitic c=2f
+XCW114 seg6i VSS cparasitic c=2f
+XCW115 seg6d VSS cparasitic c=2f
+XCW116 seg7 VSS cparasitic c=2f
+XCW117 seg7i VSS cparasitic c=2f
+XCW118 seg7d VSS cparasitic c=2f
+XCW119 seg8 VSS cparasitic c=2f
+XCW120 seg8d VSS cparasitic c=2f
+XCW121 seg9 VSS cparasitic c=2f
+XCW122 seg9i VSS cparasitic c=2f
+XCW123 seg9d VSS cparasitic c=2f
+XCW124 seg10 VSS cparasitic c=2f
+XCW125 seg10i VSS cparasitic c=2f
+XCW126 seg10d VSS cparasitic c=2f
+XCW127 seg11 VSS cparasitic c=2f
+XCW128 seg11i VSS cparasitic c=2f
+XCW129 seg11d VSS cparasitic c=2f
+XCW130 seg12 VSS cparasitic c=2f
+XCW131 seg12i VSS cparasitic c=2f
+XCW132 seg13 VSS cparasitic c=2f
+XCW133 seg13i VSS cparasitic c=2f
+XCW134 seg13j VSS cparasitic c=2f
+XCW135 seg14 VSS cparasitic c=2f
+XCW136 seg14i VSS cparasitic c=2f
+XCW137 seg14j VSS cparasitic c=2f
+XCW138 seg15 VSS cparasitic c=2f
+XCW139 seg15i VSS cparasitic c=2f
+XCW140 seg15j VSS cparasitic c=2f
+XCW141 bit0 VSS cparasitic c=2f
+XCW142 bit1 VSS cparasitic c=2f
+XCW143 bit2 VSS cparasitic c=2f
+XCW144 bit3 VSS cparasitic c=2f
+XCW145 bit4 VSS cparasitic c=2f
+XCW146 bit5 VSS cparasitic c=2f
+XCW147 on9 VSS cparasitic c=2f
+XCW148 off9 VSS cparasitic c=2f
+XCW149 on8 VSS cparasitic c=2f
+XCW150 off8 VSS cparasitic c=2f
+XCW151 ont1 VSS cparasitic c=2f
+XCW152 offt1 VSS cparasitic c=2f
+XCW153 ont2 VSS cparasitic c=2f
+XCW154 offt2 VSS cparasitic c=2f
+XCW155 ont3 VSS cparasitic c=2f
+XCW156 offt3 VSS cparasitic c=2f
+XCW157 on0 VSS cparasitic c=2f
+XCW158 on1 VSS cparasitic c=2f
+XCW159 on2 VSS cparasitic c=2f
+XCW160 on3 VSS cparasitic c=2f
+XCW161 on4 VSS cparasitic c=2f
+XCW162 on5 VSS cparasitic c=2f
+XCW163 off0 VSS cparasitic c=2f
+XCW164 off1 VSS cparasitic c=2f
+XCW165 off2 VSS cparasitic c=2f
+XCW166 off3 VSS cparasitic c=2f
+XCW167 off4 VSS cparasitic c=2f
+XCW168 off5 VSS cparasitic c=2f
+XCW169 band0 VSS cparasitic c=2f
+XCW170 band1 VSS cparasitic c=2f
+XCW171 band2 VSS cparasitic c=2f
+XCW172 bandn0 VSS cparasitic c=2f
+XCW173 bandn1 VSS cparasitic c=2f
+XCW174 bandn2 VSS cparasitic c=2f
+XCW175 enable VSS cparasitic c=2f
+XCW176 none76 VSS cparasitic c=2f
+XCW177 both76 VSS cparasitic c=2f
+XCW178 nor76 VSS cparasitic c=2f
+XCW179 nand76 VSS cparasitic c=2f
+XCW180 isum VSS cparasitic c=2f
+XCW181 dsum VSS cparasitic c=2f
+XCW182 dump VSS cparasitic c=2f
 
 .ends tail_dac
