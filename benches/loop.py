@@ -13,7 +13,8 @@ RATIO = 32
 REF_PERIOD = 10e-9
 TARGET_HZ = RATIO / REF_PERIOD
 START_OFFSET_LSB = 16
-PERIODS = 60
+RELEASE = 100e-9
+PERIODS = 66
 MEASURED = 16
 STEP = 6.25e-12
 SAVED = {
@@ -43,6 +44,9 @@ def deck(band, code, corner):
         + [f"vpb{index} apb{index} 0 {{vddd*{(band >> index) & 1}}}" for index in range(3)])
     stop = PERIODS * REF_PERIOD
     vectors = " ".join(SAVED.values())
+    pins = [f"c{index}" for index in range(10)] + [f"b{index}" for index in range(3)] + ["ratio0", "ratio1", "hold", "inj_en", "div_rst"]
+    driven = " ".join(f"d_{pin}" for pin in pins)
+    drivers = "\n".join(f"rdrive_{pin} d_{pin} {pin} 500" for pin in pins)
     return f"""
 .include "{root / 'cells' / 'ring.sp'}"
 .include "{root / 'cells' / 'grevo.sp'}"
@@ -56,7 +60,7 @@ vrefsrc refsrc 0 pulse(0 {{vddd}} 2.5n 50p 50p 4.95n 10n)
 rref refsrc ref 100
 
 * controller reset, enable and preset
-vrst arst 0 pwl(0 0 20n 0 20.05n {{vddd}})
+vrst arst 0 pwl(0 0 {RELEASE * 1e9:.3f}n 0 {RELEASE * 1e9 + 0.05:.3f}n {{vddd}})
 ven aen 0 {{vddd}}
 {sources}
 
@@ -78,7 +82,10 @@ aclk [ref arst aen early win0 win1 {' '.join(f'apc{i}' for i in range(10))} {' '
 actl [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band}]
 + [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2] controller
 aout [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2]
-+ [{code_nodes} {band_nodes} ratio0 ratio1 hold inj_en div_rst gear0 gear1 gear2] to_analog
++ [{driven} gear0 gear1 gear2] to_analog
+
+* output resistance of the controller's cells
+{drivers}
 
 .control
 save {vectors}
@@ -145,8 +152,13 @@ def figures(path, corner):
 
 
 def free_running(slots, name):
-    """Frequency of each (band, code) slot of the ring with the tail DAC, injection off."""
-    bench.run(name, ring.deck(slots, True), minutes=20)
+    """Frequency of each (band, code) slot of the ring, injection off.
+
+    The ring is biased by bench currents of the DAC's nominal values, because the whole IP has
+    no operating point to start from and the DAC's reference needs about 150 ns to settle.
+    The loop corrects what this estimate misses.
+    """
+    bench.run(name, ring.deck(slots, False), minutes=20)
     waves = measure.read_wrdata(bench.folder() / "ring.txt", ring.VECTORS)
     return [result["f"] for result in ring.analyse(waves, slots)[1]]
 
@@ -176,7 +188,7 @@ def run():
     band, lock_code = lock_point()
     code = lock_code + START_OFFSET_LSB
     print(f"preset band {band}, code {code} ({START_OFFSET_LSB} LSB above the estimated lock code {lock_code})", flush=True)
-    bench.run("loop", deck(band, code, corner), minutes=55)
+    bench.run("loop", deck(band, code, corner), minutes=95)
     bench.report(figures(bench.folder() / "loop.txt", corner))
 
 

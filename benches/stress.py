@@ -47,8 +47,8 @@ cqp ckqp 0 50f
 cqn ckqn 0 50f
 
 .control
-tran 5p 80n 0 20p
-meas tran vdda_end find v(vdda) at=80n
+tran 5p 78n 0 20p
+meas tran vdda_end find v(vdda) at=78n
 .endc
 """
 
