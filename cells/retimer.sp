@@ -149,18 +149,6 @@ xrt e VSS VSS rppd w=1u l=25.3u $ resistor tail, 250 uA, so the dummy needs no b
 XCW1 e VSS cparasitic c=2f
 .ends rt_input
 
-.subckt retimer_dummy INP INN VDDA VSS
-xin INP INN outp outn VDDA VSS rt_input
-* followers as the clock shift, biased by resistors because the dummy has no VBN
-xqp VDDA INP ep VSS npn13G2 Nx=1 $ as the clock follower
-xqn VDDA INN en VSS npn13G2 Nx=1 $ pair with xqp
-xrp ep VSS VSS rppd w=0.5u l=31u $ 16 k, about 100 uA
-xrn en VSS VSS rppd w=0.5u l=31u $ matched to xrp
-XCW1 outp VSS cparasitic c=12f
-XCW2 outn VSS cparasitic c=12f
-XCW3 ep VSS cparasitic c=10f
-XCW4 en VSS cparasitic c=10f
-.ends retimer_dummy
 
 .subckt retimer TC D4P D4N CKP CKN REF HOLD INJ_EN SELP SELN WIN0 WIN1 VBN VDDA VDDD VSS
 * gate phase, ph is high while CKN is high
