@@ -128,7 +128,8 @@ Cases of the second review
      - serious
      - Search bands at about three-quarter code, keeping the slowest band that is still fast,
        and try the adjacent band when the code search ends near a rail.
-     - Not built yet: comes with the band search of the controller's remaining modules.
+     - Not built yet: comes with the band search of the controller's remaining modules, and
+       stands in the pending list.
    * - C2
      - HOLD's release passes CMOS logic and a level shifter while REF passes the reference
        buffer, and no budget ties the two. A release 100 ps outside the window shifts every
@@ -143,7 +144,8 @@ Cases of the second review
        output stops for good and the monitor, on TC, cannot see it.
      - serious
      - A second RC time limit of about 20 ns ends HOLD without a REF edge.
-     - Not built yet as a test: comes with the reference monitor.
+     - The retimer carries the 20 ns limit, but no bench exercises it yet. The test comes
+       with the reference monitor and stands in the pending list.
    * - C4
      - The gears move the code by at most 11.9 LSB, so a run that starts 16 LSB from lock ends
        3.5 to 3.9 LSB away with EARLY never changing sign, and the lock and jitter rows can
@@ -158,4 +160,4 @@ Cases of the second review
      - serious
      - During tracking, clear LOCK, set LOL and realign when WIN leaves the window, and search
        again at a code rail.
-     - Not built yet: comes with the lock detector.
+     - Not built yet: comes with the lock detector, and stands in the pending list.

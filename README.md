@@ -22,7 +22,25 @@ The frequency is held by continuous tracking of the injection-locked ring, carri
  controller (SystemVerilog, on REF): EARLY and WIN in, CODE, BAND, HOLD, INJ_EN and DIV_RST out
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice by the benches in `benches/` under `signoff run signoff/grevo.toml`, in the CI run of this version. Rows that are not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, slowest band | at most 2.4 GHz | 1.778 | 1.435 | 2.321 | ring |
+| Highest frequency, fastest band | at least 3.2 GHz | 4.043 | 3.227 | 5.092 | ring |
+| Least band overlap | at least 3% | 10.1 | 9.3 | 3.5 | ring |
+| Code-step time constant (F6) | under 2 ns | 2.63 | 4.09 | 2.07 | ring, not met |
+| Ring supply sensitivity | under 4 %/V | 0.21 | 2.10 | 0.23 | ring |
+| SEL pulses a period (F1) | exactly 1 | 1 | no figure | 1 | retimer |
+| SEL centre, units of T/16 (F3) | at most 1 | 0.39 | no figure | 0.70 | retimer |
+| SEL landing cycle, N = 24 and 32 (F9) | 24 and 32 | 24, 32 | no figure | 24, 32 | retimer |
+| Longest gap with REF held low (F5) | under 2 ns | 1.02 | no figure | 0.85 | retimer |
+| Detector offset, 20 samples | at most 3 ps | 2.87 in 19 samples, one sample failed | | | bbpd |
+| Closed loop: lock error, deterministic jitter, power, duty | 20 ps, 10 ps, 60 mW | see below | | | loop |
+
+The retimer bench found no reference placement within T/8 of the ring edge at slow, and the DAC, quadrature and power-up benches stopped without figures. Those rows are open, with their reasons, in `signoff/pending`.
 
 ## Getting started
 
