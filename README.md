@@ -40,7 +40,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | Detector offset, 20 samples | at most 3 ps | 2.87 in 19 samples, one sample failed | | | bbpd |
 | Closed loop: lock error, jitter, power, duty | 20 ps, 10 ps, 60 mW | no figure, see below | no figure | see below | loop |
 
-The whole transistor loop ran at every corner in CI (660 ns of transient, about 55 minutes of CPU a corner on one thread, started in parallel on 8 cores). At typical it ran through the alignment and every gear: the ring ended at 3.1996 GHz against 3.2 GHz, with the replaced ring edge 33 to 55 ps after the reference edge at stage 1's inputs in every period after the first sign change, and EARLY stayed low for the last 40 periods. The bench therefore refuses to print its figures, because EARLY must change sign both ways in the last 16 periods. At slow the ring gave fewer edges than the count needs. So the loop rows print no figure yet, and lock at typical is not met.
+The whole transistor loop ran at every corner in CI (660 ns of transient, about 55 minutes of CPU at typical and slow and over 67 minutes at fast, each on one thread, started in parallel on 8 cores). At typical it ran through the alignment and every gear: the ring ended at 3.1996 GHz against 3.2 GHz, with the replaced ring edge 33 to 55 ps after the reference edge at stage 1's inputs in every period after the first sign change, and EARLY stayed low for the last 40 periods. The bench therefore refuses to print its figures, because EARLY must change sign both ways in the last 16 periods. At slow the ring gave fewer edges than the count needs. So the loop rows print no figure yet, and lock at typical is not met.
 
 The retimer bench found no reference placement within T/8 of the ring edge at slow, and the DAC, quadrature and power-up benches stopped without figures. Those rows are open, with their reasons, in `signoff/pending`.
 
