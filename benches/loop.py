@@ -25,10 +25,6 @@ SAVED = {
 }
 
 
-def bits(name, value, width):
-    return [f"{name}{index} {(value >> index) & 1}" for index in range(width)]
-
-
 def deck(band, code, corner):
     """The whole transistor loop around the controller in d_cosim."""
     root = bench.ROOT
