@@ -1,7 +1,8 @@
 // Grevo controller, tracking run
 
 module grevo_controller #(
-    parameter logic [1:0] RATIO = 2'b10
+    parameter logic [1:0] RATIO      = 2'b10,
+    parameter logic [4:0] RUN_LENGTH = 5'd16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -85,15 +86,16 @@ module grevo_controller #(
 
     // Track the reference
     grevo_track track (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .en        (tracking && en),
-        .load      (start),
-        .load_code (preset_code),
-        .early     (early),
-        .win       (win),
-        .code      (code),
-        .gear      (gear)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .en         (tracking && en),
+        .load       (start),
+        .load_code  (preset_code),
+        .early      (early),
+        .win        (win),
+        .run_length (RUN_LENGTH),
+        .code       (code),
+        .gear       (gear)
     );
 
 endmodule
