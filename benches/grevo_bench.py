@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,22 +49,36 @@ def deck_text(title, body):
 
 
 def run(name, body, minutes=20):
-    """Run one deck in the bench folder and return its log."""
+    """Run one deck in the bench folder and return its log.
+
+    Lines of the deck's own that begin with 'progress' are printed as they come.
+    """
     where = folder()
     deck = where / f"{name}.sp"
     log = where / f"{name}.log"
     deck.write_text(deck_text(name, body))
     print(f"running {name} at {os.environ.get('SIGNOFF_CORNER')}", flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from error
-    text = done.stdout + done.stderr
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", deck.name], cwd=where, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        expired = threading.Event()
+        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+        timer.start()
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if line.startswith("progress"):
+                    print(f"{name}: {line.strip()}", flush=True)
+        finally:
+            timer.cancel()
+        process.wait()
+    text = "".join(lines)
     log.write_text(text)
+    if expired.is_set():
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes; see {log}")
     bad = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
-    if bad or done.returncode != 0:
-        raise BenchError(f"{name}: ngspice failed ({bad[:2] or done.returncode}); see {log}")
+    if bad or process.returncode != 0:
+        raise BenchError(f"{name}: ngspice failed ({bad[:2] or process.returncode}); see {log}")
     return text
 
 

@@ -122,12 +122,16 @@ def lock_errors(reference_edges, ring_edges, ratio, first_injection):
     return ring[np.arange(reference.size) * int(ratio)] - reference
 
 
-def deterministic_jitter_pp(edges):
-    """Peak-to-peak error of edge times against their least-squares line over edge index."""
+def deterministic_jitter_pp(edges, period):
+    """Peak-to-peak error of edge times against an ideal clock of the given period.
+
+    The ideal clock's phase is free and its period is not, so a clock at the wrong frequency
+    shows its accumulated drift.
+    """
     edges = _edges(edges, 3)
-    index = np.arange(edges.size)
-    slope, offset = np.polyfit(index, edges - edges[0], 1)
-    return np.ptp(edges - edges[0] - (slope * index + offset))
+    if not period > 0:
+        raise BenchError(f"period {period} is not positive")
+    return float(np.ptp(edges - np.arange(edges.size) * period))
 
 
 def duty_cycles(rise, fall):

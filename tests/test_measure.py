@@ -177,12 +177,19 @@ def test_lock_errors_bad_input_raises():
 
 # deterministic_jitter_pp
 
-def test_deterministic_jitter_against_fitted_line():
-    # Use a pattern with zero mean and zero slope, so the fit leaves it whole
+def test_deterministic_jitter_against_ideal_clock():
+    # Check a known pattern on a clock of the stated period
     pattern = np.tile([3, -3, -3, 3], 8) * PS
     edges = 1 * 1e-6 + np.arange(32) / 3.19e9 + pattern
-    assert deterministic_jitter_pp(edges) == pytest.approx(6 * PS, abs=1e-6 * PS)
-    assert deterministic_jitter_pp(edges - pattern) < 1e-6 * PS
+    assert deterministic_jitter_pp(edges, 1 / 3.19e9) == pytest.approx(6 * PS, abs=1e-6 * PS)
+    assert deterministic_jitter_pp(edges - pattern, 1 / 3.19e9) < 1e-6 * PS
+
+
+def test_deterministic_jitter_of_a_clock_at_the_wrong_frequency():
+    # Check 32 clean edges 0.1 % slow accumulate 31 times 0.1 % of the period
+    period = 1 / 3.2e9
+    edges = np.arange(32) * period * 1.001
+    assert deterministic_jitter_pp(edges, period) == pytest.approx(31 * 0.001 * period, rel=1e-6)
 
 
 def test_deterministic_jitter_single_outlier_either_sign():
@@ -191,13 +198,18 @@ def test_deterministic_jitter_single_outlier_either_sign():
     late, early = edges.copy(), edges.copy()
     late[4] += 9 * PS
     early[4] -= 9 * PS
-    assert deterministic_jitter_pp(late) == pytest.approx(9 * PS, rel=1e-6)
-    assert deterministic_jitter_pp(early) == pytest.approx(9 * PS, rel=1e-6)
+    assert deterministic_jitter_pp(late, 1 / 2.4e9) == pytest.approx(9 * PS, rel=1e-6)
+    assert deterministic_jitter_pp(early, 1 / 2.4e9) == pytest.approx(9 * PS, rel=1e-6)
 
 
 def test_deterministic_jitter_needs_three_edges():
     with pytest.raises(BenchError, match="at least 3"):
-        deterministic_jitter_pp([0.0, 1 * NS])
+        deterministic_jitter_pp([0.0, 1 * NS], 1 * NS)
+
+
+def test_deterministic_jitter_needs_a_period():
+    with pytest.raises(BenchError, match="period"):
+        deterministic_jitter_pp([0.0, 1 * NS, 2 * NS], 0.0)
 
 
 # duty_cycles and duty_range
