@@ -16,27 +16,30 @@ REF_RISE = 2.5e-9
 TARGET_HZ = RATIO / REF_PERIOD
 BANDS = 8
 START_OFFSET_LSB = 16
-# The DAC's reference drifts for about 250 ns after the supply ramp, so the controller is
-# released only after it has settled.
-RELEASE = 300e-9
+# The DAC's reference drifts for about 200 ns after the supply ramp. The ring runs free at
+# the preset pins while the controller is disabled, so the bench probes the lock point
+# after that drift, then presets the controller and enables it.
+RESET_END = 20e-9
+PROBE_START = 200e-9
+BAND_SLOT = 10e-9
+CODE_SLOT = 20e-9
+PROBE_WINDOW = 5e-9
+PROBE_CYCLES = 8
+MID_CODE = 512
+PROBE_BAND = 4
+PROBE_CODE = 768
+PIN_LEAD = 1e-9
+# A pin change is taken by the controller at the next REF rising edge and latched by the
+# DAC at the falling edge after it.
+LATCH_DELAY = REF_PERIOD + REF_PERIOD / 2
+COMPUTE = 320e-9
+RELEASE = 340e-9
 TRACK_PERIODS = 62
 MEASURED = 16
 STEP = 5e-12
 # EARLY is checked against the sign of the measured error only where the error is larger
 # than the detector's offset limit.
 SIGN_DEAD_ZONE = 3e-12
-
-# Free-running ring on the tail DAC, for the lock point
-FREE_SETTLE = 250e-9
-RING_LEAD = 10e-9
-BAND_SLOT = 10e-9
-CODE_SLOT = 40e-9
-FREE_WINDOW = 5e-9
-MID_CODE = 512
-PROBE_BAND = 4
-PROBE_CODES = (768, 256)
-CODE_LEAD = 1e-9
-LATCH_DELAY = REF_RISE + REF_PERIOD / 2
 
 SAVED = {
     "s4p": "v(xana.xring.s4p)", "s4n": "v(xana.xring.s4n)", "rp": "v(xana.rp)", "rn": "v(xana.rn)",
@@ -46,154 +49,131 @@ SAVED = {
     **{f"c{index}": f"v(c{index})" for index in range(10)},
     "ivdda": "i(vdda)", "ivddd": "i(vddd)",
 }
-FREE_SAVED = ["v(t2p)", "v(t2n)"]
 
 
 def pwl(points):
     return " ".join(f"{time * 1e9:.4f}n {{{value}}}" for time, value in points)
 
 
-def free_slots():
-    """(band, code, start, length) of each measured slot of the free-running run."""
-    slots, start = [], FREE_SETTLE
+def probe_slots():
+    """(band, code, start, length) of each probe of the free-running ring: every band at mid
+    code, then PROBE_BAND at PROBE_CODE."""
+    slots, start = [], PROBE_START
     for band in range(BANDS):
         slots.append((band, MID_CODE, start, BAND_SLOT))
         start += BAND_SLOT
-    for code in PROBE_CODES:
-        slots.append((PROBE_BAND, code, start, CODE_SLOT))
-        start += CODE_SLOT
+    slots.append((PROBE_BAND, PROBE_CODE, start, CODE_SLOT))
+    if start + CODE_SLOT + LATCH_DELAY > COMPUTE:
+        raise bench.BenchError("the probes run past the lock-point computation")
     return slots
 
 
-def free_deck(slots):
-    """The ring on the tail DAC and the replica bias from a supply ramp, injection off.
+def probe_window(slot):
+    """Start of the measured window of a probe, which ends a latch delay after its slot."""
+    _, _, start, length = slot
+    return start + PIN_LEAD + length + LATCH_DELAY - PROBE_WINDOW
 
-    Band and code are set 1 ns after a REF rising edge, as the controller sets them, so the
-    DAC latches them on the falling edge that follows.
+
+def lock_code(band_hz, probe_hz):
+    """Band and code of the free-running ring nearest the target frequency.
+
+    band_hz holds each band's frequency at MID_CODE, and probe_hz PROBE_BAND's at PROBE_CODE.
+    The frequency is taken as proportional to (offset + code), with the offset fitted to the
+    two points of PROBE_BAND. The band whose code comes nearest MID_CODE is kept.
     """
-    stop = slots[-1][2] + slots[-1][3] + LATCH_DELAY
+    band_hz = [float(value) for value in band_hz]
+    if len(band_hz) != BANDS or not all(np.isfinite(band_hz + [probe_hz])):
+        raise bench.BenchError("the probe frequencies are incomplete")
+    slope = (probe_hz - band_hz[PROBE_BAND]) / (PROBE_CODE - MID_CODE)
+    if not slope > 0:
+        raise bench.BenchError("the free-running frequency does not rise with the code")
+    offset = band_hz[PROBE_BAND] / slope - MID_CODE
+    codes = [(offset + MID_CODE) * TARGET_HZ / value - offset for value in band_hz]
+    reachable = [band for band in range(BANDS) if 0 <= codes[band] <= 1023]
+    if not reachable:
+        raise bench.BenchError(f"no band reaches {TARGET_HZ / 1e9:g} GHz within its codes")
+    band = min(reachable, key=lambda index: abs(codes[index] - MID_CODE))
+    return band, int(np.floor(codes[band] + 0.5))
+
+
+def probe_control(slots, vddd):
+    """Control lines that measure the probes, pick the lock point and set the preset pins.
+
+    They repeat lock_code() in ngspice's own language, because the preset must be set inside
+    the run; the bench checks afterwards that both give the same answer.
+    """
+    ring = "probe_ring"
+    lines = [f"let {ring} = v(xana.xring.s4n)-v(xana.xring.s4p)"]
+    for index, slot in enumerate(slots):
+        window = probe_window(slot)
+        lines += [f"meas tran probe_a{index} when {ring}=0 rise=1 td={window:.4e}",
+                  f"meas tran probe_b{index} when {ring}=0 rise={PROBE_CYCLES + 1} td={window:.4e}",
+                  f"let probe_f{index} = {PROBE_CYCLES}/(probe_b{index}-probe_a{index})",
+                  f"print probe_f{index}"]
+    last = len(slots) - 1
+    lines += [f"let slope = (probe_f{last}-probe_f{PROBE_BAND})/{PROBE_CODE - MID_CODE}",
+              f"let offset = probe_f{PROBE_BAND}/slope-{MID_CODE}",
+              "let best = 1e6", "let pick_band = -1", "let pick_code = -1"]
+    for band in range(BANDS):
+        lines += [f"let code_b = (offset+{MID_CODE})*{TARGET_HZ:.6e}/probe_f{band}-offset",
+                  f"if (code_b >= 0) & (code_b <= 1023) & (abs(code_b-{MID_CODE}) < best)",
+                  f"let best = abs(code_b-{MID_CODE})", f"let pick_band = {band}",
+                  "let pick_code = floor(code_b+0.5)", "end"]
+    lines += ["print pick_band", "print pick_code",
+              "if pick_band < 0", "echo no band reaches the target", "quit", "end",
+              f"let preset = pick_code+{START_OFFSET_LSB}"]
+    for index in range(10):
+        lines += [f"let bit = floor(preset/{2 ** index})-2*floor(preset/{2 ** (index + 1)})",
+                  f"let level = bit*{vddd}", f"alter vxc{index} dc = $&level"]
+    for index in range(3):
+        lines += [f"let bit = floor(pick_band/{2 ** index})-2*floor(pick_band/{2 ** (index + 1)})",
+                  f"let level = bit*{vddd}", f"alter vxb{index} dc = $&level"]
+    return "\n".join(lines)
+
+
+def preset_sources(slots):
+    """Preset pins: a PWL through the probes, which ends at zero before the computation, in
+    series with a DC source that the computation sets to the preset."""
     lines = []
     for name, width, pick in (("c", 10, lambda slot: slot[1]), ("b", 3, lambda slot: slot[0])):
         for bit in range(width):
             points = [(0, f"vddd*{(pick(slots[0]) >> bit) & 1}")]
             for slot in slots[1:]:
-                change = slot[2] + REF_RISE + CODE_LEAD
+                change = slot[2] + PIN_LEAD
                 points += [(change - 50e-12, points[-1][1]), (change, f"vddd*{(pick(slot) >> bit) & 1}")]
-            lines += [f"v{name}{bit} a{name}{bit} 0 pwl({pwl(points)})", f"r{name}{bit} a{name}{bit} {name}{bit} 500"]
-    sources = "\n".join(lines)
-    codes = " ".join(f"c{bit}" for bit in range(10))
-    taps = "\n".join(f"xload{tap} t{tap}p t{tap}n l{tap}p l{tap}n vbn vdda 0 tap_buffer" for tap in range(1, 5))
-    release = (FREE_SETTLE - RING_LEAD) * 1e9
-    return f"""
-.include "{bench.ROOT / 'cells' / 'ring.sp'}"
-
-* supplies ramped from zero
-vdda vdda 0 pwl(0 0 10n {{vdd}})
-vddd vddd 0 pwl(0 0 10n {{vddd}})
-
-* reference for the DAC's latch, behind its driver's resistance
-vrefsrc refsrc 0 pulse(0 {{vddd}} {REF_RISE * 1e9:g}n 50p 50p 4.95n 10n)
-rref refsrc ref 100
-
-* code and band behind the controller's cell resistance
-{sources}
-xdac ref {codes} b0 b1 b2 idac iref vbn bh0 bh1 bh2 vdda vddd 0 tail_dac
-
-* select held high while the bias settles, which stops the ring and starts it from a known state
-vselp aselp vdda pwl(0 0 {release:g}n 0 {release + 0.05:g}n -0.3)
-vseln aseln vdda pwl(0 -0.3 {release:g}n -0.3 {release + 0.05:g}n 0)
-rselp aselp selp 100
-rseln aseln seln 100
-vrp arp vdda 0
-vrn arn vdda -0.3
-rrp arp rp 100
-rrn arn rn 100
-
-* ring, each tap loaded with a CML input like its consumer's
-xring selp seln rp rn t1p t1n t2p t2n t3p t3n t4p t4n idac iref bh0 bh1 bh2 vbn vdda 0 ring
-{taps}
-
-.control
-save {' '.join(FREE_SAVED)}
-tran {STEP} {stop:.4e} {FREE_SETTLE - 10e-9:.4e} {STEP} uic
-set wr_singlescale
-set wr_vecnames
-wrdata free.txt {' '.join(FREE_SAVED)}
-.endc
-"""
+            points += [(COMPUTE - 1e-9, points[-1][1]), (COMPUTE - 0.95e-9, 0)]
+            lines += [f"vp{name}{bit} xp{name}{bit} 0 pwl({pwl(points)})",
+                      f"vx{name}{bit} ap{name}{bit} xp{name}{bit} dc 0"]
+    return "\n".join(lines)
 
 
-def free_frequencies(path, slots):
-    """Free-running frequency over the last FREE_WINDOW of each slot.
-
-    A slot's band and code take effect at the DAC's latching edge, REF's falling edge after
-    the change, so each window ends a latch delay after the slot does.
-    """
-    data = measure.read_wrdata(path, FREE_SAVED)
-    rising = measure.crossings(data["time"], data["v(t2p)"], data["v(t2n)"], "rise")
-    found = []
-    for _, _, start, length in slots:
-        end = start + length + LATCH_DELAY
-        found.append(measure.frequency(rising[(rising > end - FREE_WINDOW) & (rising <= end)]))
-    return found
-
-
-def lock_code(slots, found):
-    """Band and code whose free-running frequency is nearest the target.
-
-    The frequency is taken as proportional to (offset + code) within a band, with the offset
-    fitted to the two probe codes of PROBE_BAND; each band is scaled from its mid-code slot.
-    """
-    probes = {code: frequency for (band, code, _, length), frequency in zip(slots, found) if length == CODE_SLOT}
-    high, low = (probes[code] for code in PROBE_CODES)
-    slope = (high - low) / (PROBE_CODES[0] - PROBE_CODES[1])
-    if not slope > 0:
-        raise bench.BenchError("the free-running frequency does not rise with the code")
-    offset = low / slope - PROBE_CODES[1]
-    middles = [frequency for (_, _, _, length), frequency in zip(slots, found) if length == BAND_SLOT]
-    codes = [(offset + MID_CODE) * TARGET_HZ / middle - offset for middle in middles]
-    reachable = [band for band in range(BANDS) if 0 <= codes[band] <= 1023]
-    if not reachable:
-        raise bench.BenchError(f"no band reaches {TARGET_HZ / 1e9:g} GHz within its codes")
-    band = min(reachable, key=lambda index: abs(codes[index] - MID_CODE))
-    return band, round(codes[band]), middles
-
-
-def lock_point():
-    """Band and code of the lock point on the ring biased by the tail DAC."""
-    slots = free_slots()
-    bench.run("free", free_deck(slots), minutes=30)
-    found = free_frequencies(bench.folder() / "free.txt", slots)
-    band, code, middles = lock_code(slots, found)
-    print("free-running at code 512: " + ", ".join(f"{value / 1e9:.4f}" for value in middles) + " GHz", flush=True)
-    print("band 4 at codes " + ", ".join(f"{code}: {value / 1e9:.4f}" for code, value in
-                                         zip(PROBE_CODES, found[BANDS:])) + " GHz", flush=True)
-    print(f"estimated lock point: band {band}, code {code}", flush=True)
-    return band, code
-
-
-def deck(band, code, corner):
+def deck(corner):
     """The whole transistor loop around the controller in d_cosim."""
     root = bench.ROOT
     vvp = root / "build" / "rtl" / "grevo_cosim.vvp"
     if not vvp.exists():
         raise bench.BenchError(f"{vvp} is missing; run make rtl")
+    slots = probe_slots()
     preset_code = " ".join(f"pc{index}" for index in range(10))
     preset_band = " ".join(f"pb{index}" for index in range(3))
     code_nodes = " ".join(f"c{index}" for index in range(10))
     band_nodes = " ".join(f"b{index}" for index in range(3))
-    sources = "\n".join(
-        [f"vpc{index} apc{index} 0 {{vddd*{(code >> index) & 1}}}" for index in range(10)]
-        + [f"vpb{index} apb{index} 0 {{vddd*{(band >> index) & 1}}}" for index in range(3)])
     stop = RELEASE + TRACK_PERIODS * REF_PERIOD
     vectors = " ".join(SAVED.values())
     pins = [f"c{index}" for index in range(10)] + [f"b{index}" for index in range(3)] + ["ratio0", "ratio1", "hold", "inj_en", "div_rst"]
     driven = " ".join(f"d_{pin}" for pin in pins)
     drivers = "\n".join(f"rdrive_{pin} d_{pin} {pin} 500" for pin in pins)
-    # Stop every 50 ns to print the time reached
-    marks = np.arange(50e-9, stop, 50e-9)
-    breaks = "\n".join(f"stop when time = {mark:.4e}" for mark in marks)
-    resumes = "\n".join(f"echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns\nresume" for mark in marks)
+
+    # Stop at the computation and every 50 ns, to print the time reached
+    marks = [mark for mark in np.arange(50e-9, stop, 50e-9) if abs(mark - COMPUTE) > 1e-12]
+    breaks = "\n".join(f"stop when time = {mark:.4e}" for mark in sorted(marks + [COMPUTE]))
+    steps = []
+    for mark in sorted(marks + [COMPUTE]):
+        if mark == COMPUTE:
+            steps.append(probe_control(slots, corner["vddd"]))
+        # A shell echo reaches the pipe at once, where ngspice's own output waits in its buffer
+        steps += [f"shell echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "resume"]
+    resumes = "\n".join(steps)
     return f"""
 .include "{root / 'cells' / 'ring.sp'}"
 .include "{root / 'cells' / 'grevo.sp'}"
@@ -206,10 +186,12 @@ vddd vddd 0 pwl(0 0 10n {{vddd}})
 vrefsrc refsrc 0 pulse(0 {{vddd}} {REF_RISE * 1e9:g}n 50p 50p 4.95n 10n)
 rref refsrc ref 100
 
-* controller reset, enable and preset
-vrst arst 0 pwl(0 0 {RELEASE * 1e9:.3f}n 0 {RELEASE * 1e9 + 0.05:.3f}n {{vddd}})
-ven aen 0 {{vddd}}
-{sources}
+* controller reset, then enable once the lock point is preset
+vrst arst 0 pwl(0 0 {RESET_END * 1e9:.3f}n 0 {RESET_END * 1e9 + 0.05:.3f}n {{vddd}})
+ven aen 0 pwl(0 0 {RELEASE * 1e9:.3f}n 0 {RELEASE * 1e9 + 0.05:.3f}n {{vddd}})
+
+* preset pins, stepped through the probes of the free-running ring
+{preset_sources(slots)}
 
 * analog top with its output loads
 xana ref {code_nodes} {band_nodes} ratio0 ratio1 hold inj_en div_rst early win0 win1 tc
@@ -243,6 +225,20 @@ set wr_vecnames
 wrdata loop.txt {vectors}
 .endc
 """
+
+
+def preset(log):
+    """Band and code that the run chose, checked against lock_code() on its own probes."""
+    slots = probe_slots()
+    found = bench.measures(log, [f"probe_f{index}" for index in range(len(slots))] + ["pick_band", "pick_code"])
+    band, code = lock_code([found[f"probe_f{index}"] for index in range(BANDS)], found[f"probe_f{BANDS}"])
+    if (band, code) != (round(found["pick_band"]), round(found["pick_code"])):
+        raise bench.BenchError(f"the run chose band {found['pick_band']:g}, code {found['pick_code']:g}, "
+                               f"where lock_code() gives band {band}, code {code}")
+    print("free-running at code 512: " + ", ".join(f"{found[f'probe_f{index}'] / 1e9:.4f}" for index in range(BANDS))
+          + f" GHz; band {PROBE_BAND} at code {PROBE_CODE}: {found[f'probe_f{BANDS}'] / 1e9:.4f} GHz", flush=True)
+    print(f"estimated lock point band {band}, code {code}; preset code {code + START_OFFSET_LSB}", flush=True)
+    return band, code + START_OFFSET_LSB
 
 
 def level(values, vddd):
@@ -376,12 +372,8 @@ def figures(path, corner):
 
 def run():
     corner = bench.corner()
-    band, lock_code_estimate = lock_point()
-    code = lock_code_estimate + START_OFFSET_LSB
-    if not 0 <= code <= 1023:
-        raise bench.BenchError(f"preset code {code} is outside the DAC's range")
-    print(f"preset band {band}, code {code} ({START_OFFSET_LSB} LSB above the estimated lock code)", flush=True)
-    bench.run("loop", deck(band, code, corner), minutes=100)
+    log = bench.run("loop", deck(corner), minutes=110)
+    _, code = preset(log)
     found = figures(bench.folder() / "loop.txt", corner)
     found["start_offset_lsb"] = code - (found["code_min"] + found["code_max"]) / 2
     bench.report(found)

@@ -48,6 +48,7 @@ module grevo_controller #(
         end else if (!en) begin
             state        <= IDLE;
             settle_count <= 1'b0;
+            band         <= preset_band;
             hold         <= 1'b0;
             div_rst      <= 1'b0;
             inj_en       <= 1'b0;
@@ -89,7 +90,7 @@ module grevo_controller #(
         .clk        (clk),
         .rst_n      (rst_n),
         .en         (tracking && en),
-        .load       (start),
+        .load       (start || !en),
         .load_code  (preset_code),
         .early      (early),
         .win        (win),

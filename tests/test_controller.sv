@@ -170,6 +170,14 @@ module test_controller;
             model_inj_en      = 1'b0;
             model_tracking    = 1'b0;
         end else if (!en) begin
+            model_accumulator = preset_code * 64;
+            model_gear        = 0;
+            model_periods     = 0;
+            model_last        = 0;
+            model_reversals   = 0;
+            model_run         = 0;
+            model_held        = 1'b0;
+            model_band     = preset_band;
             model_stage    = 0;
             model_hold     = 1'b0;
             model_div_rst  = 1'b0;
@@ -399,6 +407,7 @@ module test_controller;
         check(known_outputs(),
               "output unknown in reset");
         check({hold, inj_en, div_rst, tracking} == 4'b0000, "control outputs active in reset");
+        check(code == 10'd512 && band == 3'd4, "reset code or band wrong");
         repeat (3) @(posedge clk);
         #1;
         rst_n = 1'b1;
@@ -406,7 +415,7 @@ module test_controller;
         #1;
         check(known_outputs(),
               "output unknown after reset");
-        check(code == 10'd512 && band == 3'd4, "idle code or band wrong");
+        check(code == preset_code && band == preset_band, "disabled code or band not the preset");
 
         // Sequence after enable
         $display("test_controller: alignment sequence");
