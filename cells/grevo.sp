@@ -31,6 +31,9 @@ XCW1 rp VSS cparasitic c=8f
 XCW2 rn VSS cparasitic c=8f
 XCW3 cp VSS cparasitic c=4f
 XCW4 cn VSS cparasitic c=4f
+* detector data, loaded as its clock
+XCW16 t4p VSS cparasitic c=4f
+XCW17 t4n VSS cparasitic c=4f
 XCW5 selp VSS cparasitic c=6f
 XCW6 seln VSS cparasitic c=6f
 XCW7 d4p VSS cparasitic c=4f
