@@ -59,13 +59,19 @@ def probe_slots():
     """(band, code, start, length) of each probe of the free-running ring: every band at mid
     code, then PROBE_BAND at PROBE_CODE."""
     slots, start = [], PROBE_START
-    for band in range(BANDS):
+    for band in [PROBE_BAND] + [band for band in range(BANDS) if band != PROBE_BAND]:
         slots.append((band, MID_CODE, start, BAND_SLOT))
         start += BAND_SLOT
     slots.append((PROBE_BAND, PROBE_CODE, start, CODE_SLOT))
     if start + CODE_SLOT + LATCH_DELAY > COMPUTE:
         raise bench.BenchError("the probes run past the lock-point computation")
     return slots
+
+
+def probe_name(slot):
+    """Name of a probe's frequency in the control lines and the log."""
+    band, code, _, _ = slot
+    return f"probe_band{band}" if code == MID_CODE else "probe_code"
 
 
 def probe_window(slot):
@@ -104,18 +110,17 @@ def probe_control(slots, vddd):
     """
     ring = "probe_ring"
     lines = [f"let {ring} = v(xana.xring.s4n)-v(xana.xring.s4p)"]
-    for index, slot in enumerate(slots):
-        window = probe_window(slot)
-        lines += [f"meas tran probe_a{index} when {ring}=0 rise=1 td={window:.4e}",
-                  f"meas tran probe_b{index} when {ring}=0 rise={PROBE_CYCLES + 1} td={window:.4e}",
-                  f"let probe_f{index} = {PROBE_CYCLES}/(probe_b{index}-probe_a{index})",
-                  f"print probe_f{index}"]
-    last = len(slots) - 1
-    lines += [f"let slope = (probe_f{last}-probe_f{PROBE_BAND})/{PROBE_CODE - MID_CODE}",
-              f"let offset = probe_f{PROBE_BAND}/slope-{MID_CODE}",
+    for slot in slots:
+        name, window = probe_name(slot), probe_window(slot)
+        lines += [f"meas tran {name}_a when {ring}=0 rise=1 td={window:.4e}",
+                  f"meas tran {name}_b when {ring}=0 rise={PROBE_CYCLES + 1} td={window:.4e}",
+                  f"let {name} = {PROBE_CYCLES}/({name}_b-{name}_a)",
+                  f"print {name}"]
+    lines += [f"let slope = (probe_code-probe_band{PROBE_BAND})/{PROBE_CODE - MID_CODE}",
+              f"let offset = probe_band{PROBE_BAND}/slope-{MID_CODE}",
               "let best = 1e6", "let pick_band = -1", "let pick_code = -1"]
     for band in range(BANDS):
-        lines += [f"let code_b = (offset+{MID_CODE})*{TARGET_HZ:.6e}/probe_f{band}-offset",
+        lines += [f"let code_b = (offset+{MID_CODE})*{TARGET_HZ:.6e}/probe_band{band}-offset",
                   f"if (code_b >= 0) & (code_b <= 1023) & (abs(code_b-{MID_CODE}) < best)",
                   f"let best = abs(code_b-{MID_CODE})", f"let pick_band = {band}",
                   "let pick_code = floor(code_b+0.5)", "end"]
@@ -230,13 +235,14 @@ wrdata loop.txt {vectors}
 def preset(log):
     """Band and code that the run chose, checked against lock_code() on its own probes."""
     slots = probe_slots()
-    found = bench.measures(log, [f"probe_f{index}" for index in range(len(slots))] + ["pick_band", "pick_code"])
-    band, code = lock_code([found[f"probe_f{index}"] for index in range(BANDS)], found[f"probe_f{BANDS}"])
+    names = [f"probe_band{band}" for band in range(BANDS)] + ["probe_code"]
+    found = bench.measures(log, names + ["pick_band", "pick_code"])
+    band, code = lock_code([found[name] for name in names[:BANDS]], found["probe_code"])
     if (band, code) != (round(found["pick_band"]), round(found["pick_code"])):
         raise bench.BenchError(f"the run chose band {found['pick_band']:g}, code {found['pick_code']:g}, "
                                f"where lock_code() gives band {band}, code {code}")
-    print("free-running at code 512: " + ", ".join(f"{found[f'probe_f{index}'] / 1e9:.4f}" for index in range(BANDS))
-          + f" GHz; band {PROBE_BAND} at code {PROBE_CODE}: {found[f'probe_f{BANDS}'] / 1e9:.4f} GHz", flush=True)
+    print("free-running at code 512: " + ", ".join(f"{found[name] / 1e9:.4f}" for name in names[:BANDS])
+          + f" GHz; band {PROBE_BAND} at code {PROBE_CODE}: {found['probe_code'] / 1e9:.4f} GHz", flush=True)
     print(f"estimated lock point band {band}, code {code}; preset code {code + START_OFFSET_LSB}", flush=True)
     return band, code + START_OFFSET_LSB
 

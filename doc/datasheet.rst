@@ -53,12 +53,17 @@ The ports, levels and bias contracts of every block are in the block interface p
 Controller
 ----------
 
-The controller runs on REF. After EN it loads the preset band and code, asserts HOLD and
-DIV_RST for one reference period, then releases both on the same REF edge and sets INJ_EN.
+The controller runs on REF. While EN is low it holds the preset band and code, so the ring
+runs free at the preset, and HOLD, DIV_RST and INJ_EN stay low. Hold EN low until the bias has
+settled, about 200 ns after the supply at typical. After EN rises it asserts HOLD and DIV_RST
+for one reference period, then releases both on the same REF edge and sets INJ_EN.
+
 The integrator has 10 integer and 6 fractional bits. It moves 1 LSB a period for at least 8
-periods and until EARLY first changes sign, then 1/2, 1/4, 1/8, 1/16 and 1/32 LSB for 4
-periods each, then 1/64 LSB. Inside the window EARLY high lowers the code. WIN = 01 raises
-it and WIN = 10 lowers it. The code saturates at 0 and 1023.
+periods and until the code has reversed twice, then 1/2, 1/4, 1/8, 1/16 and 1/32 LSB for 4
+periods each, then 1/64 LSB. In any finer gear a run of 16 equal decisions climbs one gear,
+which is held until the decisions reverse, and each further run climbs one more. Inside the
+window EARLY high lowers the code. WIN = 01 raises it and WIN = 10 lowers it. The code
+saturates at 0 and 1023.
 
 The band and code search, the lock detector, the reference monitor and the register block
 are not built yet.
@@ -88,7 +93,9 @@ one ring cycle                         One pulse, centred on the replaced edge, 
                                        clean injection.
 One-shot on SEL                        A reference that stops low cannot stop the ring.
 Tracking gears from 1 LSB down to      Starting at 1 LSB keeps the loop off its aliases, and
-1/64 LSB                               the finer gears centre the code before the final gear.
+1/64 LSB, with climbs on long runs     the finer gears centre the code before the final gear.
+                                       A climb on a run of equal decisions keeps a drifting
+                                       bias or a false first crossing from stranding it.
 =====================================  =========================================================
 
 Results

@@ -61,7 +61,7 @@ def test_lock_code_rejects_a_falling_probe_and_an_unreachable_target():
 def probe_deck(bands_hz, probe_hz):
     """A ring stand-in whose frequency steps through the probes, with the bench's control lines."""
     slots = loop.probe_slots()
-    frequencies = list(bands_hz) + [probe_hz]
+    frequencies = [bands_hz[band] if code == loop.MID_CODE else probe_hz for band, code, _, _ in slots]
     points = [(0, frequencies[0])]
     for slot, value in zip(slots, frequencies):
         begin = slot[2] + loop.PIN_LEAD + loop.LATCH_DELAY
