@@ -27,9 +27,9 @@ build/rtl/grevo_cosim.vvp: benches/grevo_cosim.sv rtl/*.sv
 test: setup rtl
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m pytest -v tests
 
-# Typical closed loop on transistors, printing its figures
+# Typical closed loop on transistors, printing its figures (about two hours)
 loop: setup rtl
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) loop --corner typical
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/long.toml loop --corner typical --out build/signoff/loop
 
 ring: setup
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) ring --corner typical

@@ -378,7 +378,7 @@ def figures(path, corner):
 
 def run():
     corner = bench.corner()
-    log = bench.run("loop", deck(corner), minutes=110)
+    log = bench.run("loop", deck(corner), minutes=175)
     _, code = preset(log)
     found = figures(bench.folder() / "loop.txt", corner)
     found["start_offset_lsb"] = code - (found["code_min"] + found["code_max"]) / 2

@@ -151,8 +151,9 @@ Cases of the second review
        3.5 to 3.9 LSB away with EARLY never changing sign, and the lock and jitter rows can
        still pass.
      - serious
-     - The integrator stays in the 1 LSB gear until EARLY first changes sign, and the loop
-       bench fails its figures unless EARLY changes sign both ways in the last 16 periods.
+     - The integrator stays in the 1 LSB gear for at least 8 periods and until the code has
+       reversed twice, and the loop bench fails its figures unless EARLY reaches both logic
+       levels in the last 16 periods, each time with the sign of the measured error.
      - Loop bench and the controller's test.
    * - C5
      - LOCK stays high when a REF pulse is missing while the reference still runs, or when
@@ -161,3 +162,158 @@ Cases of the second review
      - During tracking, clear LOCK, set LOL and realign when WIN leaves the window, and search
        again at a code rail.
      - Not built yet: comes with the lock detector, and stands in the pending list.
+
+Findings of the first landing's review
+--------------------------------------
+
+The first landing was reviewed by reading its netlists and benches and by rerunning them. The
+rows below record what covers each finding now. A finding whose part is not built yet stands
+in ``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - replica_bias biases its cascode shift, followers and trim from VTAIL, so a supply ramp
+       can leave IDAC with no path to ground and VTAIL at VDDA for good.
+     - serious
+     - No bias inside replica_bias or tail_dac is taken from VTAIL.
+     - Not built yet (``l1_bias_from_vtail``). The loop and lock-point runs start from a
+       10 ns supply ramp at typical, where the bias starts.
+   * - L2
+     - IREF overshoots to about 125 uA at power-up, and XQE1 sees 1.81 V collector-emitter
+       at fast.
+     - serious
+     - Limit the overshoot or cascode XQE1.
+     - Not built yet (``l2_iref_overshoot``); row ``f13_npn_over_limit`` stays pending.
+   * - L3
+     - The DAC's level-sensitive latches with weak pull-ups switch the ten bits over 0.4 to
+       3.7 ns, so one LSB of dither moves the replaced edge by 10 to 16 ps and the outputs
+       carry 27 ps of deterministic jitter.
+     - serious
+     - CODE and BAND in one register clocked by one REF edge ahead of the level shifters, with
+       buffered switch gates.
+     - DAC_STATUS
+   * - L4
+     - The detector's clock nets carry 4 fF of wire in the top and its data nets none, which
+       moves its offset by 2.7 ps.
+     - serious
+     - Equal wire loads on the detector's clock and data.
+     - L4_STATUS
+   * - L5
+     - Stage 1's reference input has a 21 ps edge and its ring input a 73 ps edge, which moves
+       the detector's offset by 2.5 ps with band and corner.
+     - serious
+     - The last stage of ref_buffer is a copy of a ring stage's output with its own cap_bank.
+     - L5_STATUS
+   * - L6
+     - The ring reaches only 3.227 GHz at slow on the schematic, with no margin for layout.
+     - serious
+     - Speed the stage up until f_max is at least 3.56 GHz at slow.
+     - Not built yet (``l6_ring_speed``).
+   * - L7
+     - The ring bench biases the ring from ideal sources, so the range rows and the loop's
+       preset missed the DAC's real current by about 1.4%.
+     - serious
+     - Bias the ring bench from tail_dac and replica_bias.
+     - The loop bench's lock point now comes from the ring on the tail DAC from a supply
+       ramp. The ring bench itself still uses bench sources (``l7_ring_bench_bias``).
+   * - L8
+     - The replica bias's tail diode and amplifier tail have too little headroom at ss,
+       2.375 V and -40 C, so the ring moves 40 %/V.
+     - serious
+     - At least 0.1 V over Vdsat there.
+     - Not built yet (``l8_replica_headroom``).
+   * - L9
+     - The code-step time constant is 2.1 to 4.1 ns against 2 ns.
+     - moderate
+     - A faster replica loop, or the model carries the measured step.
+     - Row ``f6_code_step_tau`` stays pending with its figure.
+   * - L10
+     - rt_tocml swings 113 mV at slow, the counter's clear is released 4 ps before its first
+       edge at ss and -40 C, and ref_buffer's bias settles slowly.
+     - serious
+     - Wider pair and low-Vdsat tail, an earlier clear, a faster bias.
+     - Not built yet (``l10_retimer_slow``); the retimer rows stay pending at slow.
+   * - L11
+     - Several benches stop for reasons of their own and print no figure at some corners.
+     - moderate
+     - Start from the bias's operating point or a long power-up, find band and code at the
+       corner, place edges from steady-state delays.
+     - The loop bench finds its band and code at the corner. The other benches are not
+       reworked yet (``l11_bench_starts``).
+   * - L12
+     - The loop bench never shows that injection happened, its jitter has a free slope, its
+       EARLY check uses the wrong thresholds, and the quadrature figure compares like edges.
+     - serious
+     - Check SEL, the output count and EARLY's levels and sign; take jitter against the
+       ideal period; take quadrature over the four consecutive spacings; reject NaN.
+     - Loop bench checks with their tests in ``tests/test_loop_figures.py`` and
+       ``tests/test_measure.py``. The quadrature figure is not reworked yet
+       (``l12_quadrature_spacing``).
+   * - L13
+     - The whole transistor loop takes about an hour of CPU a corner.
+     - serious
+     - The specification's two-run loop bench.
+     - Not built yet (``l13_two_run_loop``). LOOP_TIME_STATUS
+   * - L14
+     - Tracking began while the bias still drifted, the integrator took the drift for the
+       lock crossing, geared down and was stranded 0.9% slow.
+     - serious
+     - Track only after the bias has settled; leave the coarse gear after two reversals;
+       climb a gear on a run of equal decisions.
+     - Controller test (settling bias, drift, boundary crossing, stranded start, single
+       reversal); the loop bench releases the controller at 300 ns. LOCK_STATUS
+   * - L15
+     - The loop deck stops on a vanishing time step with NaN in a line driver's
+       self-heating.
+     - serious
+     - Find the cause, or settle one solver setting for every deck.
+     - L15_STATUS
+
+Findings of the plan's revision
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Ten transistor periods started near lock cannot show a correction.
+     - serious
+     - Start the transistor run from the settling run's end state.
+     - Not built yet, comes with the two-run loop (``l13_two_run_loop``).
+   * - V2
+     - A one-gear climb on a run of 16 cannot recover a large error in time, and a crossing
+       at lock climbs too far.
+     - serious
+     - Hold a climbed gear until the decisions reverse; each further run climbs one more.
+     - Controller test: a crossing at lock peaks at 1/16 LSB, and a 40 LSB error in the final
+       gear recovers within 250 periods. Under a 0.1 %/us drift the gear climbs to 1/8 LSB
+       between reversals, a listed miss of the test, with the error under 2 LSB.
+   * - V3
+     - A settling run wholly on the real-number model eases the specification.
+     - serious
+     - The settling run keeps every block but the ring and dividers as transistors.
+     - Not built yet (``l13_two_run_loop``).
+   * - V4
+     - Without the swing trim that follows the code, the band span falls short.
+     - serious
+     - Feed the trim from a copy of the DAC's output.
+     - Not built yet, comes with L1 (``l1_bias_from_vtail``).
+   * - V5
+     - The ref_buffer's copy stage loads VP and VTAIL and breaks ref_buffer's budget.
+     - moderate
+     - ref_buffer budgets 4.5 mW and measures the replica loop with the copy attached.
+     - V5_STATUS
