@@ -184,8 +184,8 @@ in ``signoff/pending`` under the key named.
        can leave IDAC with no path to ground and VTAIL at VDDA for good.
      - serious
      - No bias inside replica_bias or tail_dac is taken from VTAIL.
-     - Not built yet (``l1_bias_from_vtail``). The loop and lock-point runs start from a
-       10 ns supply ramp at typical, where the bias starts.
+     - Not built yet (``l1_bias_from_vtail``). The loop run starts from a 10 ns supply ramp
+       at typical, where the bias starts.
    * - L2
      - IREF overshoots to about 125 uA at power-up, and XQE1 sees 1.81 V collector-emitter
        at fast.
@@ -199,19 +199,26 @@ in ``signoff/pending`` under the key named.
      - serious
      - CODE and BAND in one register clocked by one REF edge ahead of the level shifters, with
        buffered switch gates.
-     - DAC_STATUS
+     - Not merged (``l3_dac_register``). A first cut with 13 flip-flops on VDDD and
+       two-inverter gate drivers moved every switch gate within 80 ps of the others at
+       typical, but the carry stayed at 79 LSB-periods against 2, and the cell grew by about
+       360 MOS devices. Row ``f7_carry_shift`` stays pending.
    * - L4
      - The detector's clock nets carry 4 fF of wire in the top and its data nets none, which
        moves its offset by 2.7 ps.
      - serious
      - Equal wire loads on the detector's clock and data.
-     - L4_STATUS
+     - Equal 4 fF wire loads on the detector's clock (cp, cn) and data (t4p, t4n) in the
+       analog top. The detector bench takes the top's loads with L5.
    * - L5
      - Stage 1's reference input has a 21 ps edge and its ring input a 73 ps edge, which moves
        the detector's offset by 2.5 ps with band and corner.
      - serious
      - The last stage of ref_buffer is a copy of a ring stage's output with its own cap_bank.
-     - L5_STATUS
+     - Not merged (``l5_reference_copy_stage``). A first cut, a mux_stage with its own
+       cap_bank as ref_buffer's last stage, gave 0.13 ps of nominal detector offset at bands 0
+       and 7 with reference and ring edges within 7 ps of each other, but slowed the code step
+       from 2.63 to 3.49 ns and the detector bench about tenfold.
    * - L6
      - The ring reaches only 3.227 GHz at slow on the schematic, with no margin for layout.
      - serious
@@ -222,8 +229,9 @@ in ``signoff/pending`` under the key named.
        preset missed the DAC's real current by about 1.4%.
      - serious
      - Bias the ring bench from tail_dac and replica_bias.
-     - The loop bench's lock point now comes from the ring on the tail DAC from a supply
-       ramp. The ring bench itself still uses bench sources (``l7_ring_bench_bias``).
+     - The loop bench now probes the lock point on the whole IP, biased by the tail DAC from
+       a supply ramp. The ring bench itself still uses bench sources
+       (``l7_ring_bench_bias``).
    * - L8
      - The replica bias's tail diode and amplifier tail have too little headroom at ss,
        2.375 V and -40 C, so the ring moves 40 %/V.
@@ -261,7 +269,8 @@ in ``signoff/pending`` under the key named.
      - The whole transistor loop takes about an hour of CPU a corner.
      - serious
      - The specification's two-run loop bench.
-     - Not built yet (``l13_two_run_loop``). LOOP_TIME_STATUS
+     - Not built yet (``l13_two_run_loop``). The whole transistor loop runs outside CI as
+       ``make loop``, and its last result is in the README.
    * - L14
      - Tracking began while the bias still drifted, the integrator took the drift for the
        lock crossing, geared down and was stranded 0.9% slow.
@@ -269,13 +278,18 @@ in ``signoff/pending`` under the key named.
      - Track only after the bias has settled; leave the coarse gear after two reversals;
        climb a gear on a run of equal decisions.
      - Controller test (settling bias, drift, boundary crossing, stranded start, single
-       reversal); the loop bench releases the controller at 300 ns. LOCK_STATUS
+       reversal); the loop bench probes the lock point and enables the controller after the
+       bias has settled.
    * - L15
      - The loop deck stops on a vanishing time step with NaN in a line driver's
        self-heating.
      - serious
      - Find the cause, or settle one solver setting for every deck.
-     - L15_STATUS
+     - The NaN starts in the detector's master latch (xqm3), whose regeneration time
+       constant of about 3 ps makes trap integration unstable at steps near 6 ps; the line
+       driver is only the first device to read it. The loop decks bound the step at 5 ps.
+       Every bench at every corner with two stop times is not run yet
+       (``l15_two_stop_times``).
 
 Findings of the plan's revision
 -------------------------------
@@ -316,4 +330,4 @@ Findings of the plan's revision
      - The ref_buffer's copy stage loads VP and VTAIL and breaks ref_buffer's budget.
      - moderate
      - ref_buffer budgets 4.5 mW and measures the replica loop with the copy attached.
-     - V5_STATUS
+     - Not built yet, comes with L5 (``l5_reference_copy_stage``).
