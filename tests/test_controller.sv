@@ -154,30 +154,28 @@ module test_controller;
         end
     endtask
 
+    // Load the integrator's model with a code and band
+    task automatic model_load(input logic [9:0] load_code, input logic [2:0] load_band);
+        model_accumulator = load_code * 64;
+        model_gear        = 0;
+        model_periods     = 0;
+        model_last        = 0;
+        model_reversals   = 0;
+        model_run         = 0;
+        model_held        = 1'b0;
+        model_band        = load_band;
+    endtask
+
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            model_accumulator = 512 * 64;
-            model_gear        = 0;
-            model_periods     = 0;
-            model_last        = 0;
-            model_reversals   = 0;
-            model_run         = 0;
-            model_held        = 1'b0;
+            model_load(10'd512, 3'd4);
             model_stage       = 0;
-            model_band        = 3'd4;
             model_hold        = 1'b0;
             model_div_rst     = 1'b0;
             model_inj_en      = 1'b0;
             model_tracking    = 1'b0;
         end else if (!en) begin
-            model_accumulator = preset_code * 64;
-            model_gear        = 0;
-            model_periods     = 0;
-            model_last        = 0;
-            model_reversals   = 0;
-            model_run         = 0;
-            model_held        = 1'b0;
-            model_band     = preset_band;
+            model_load(preset_code, preset_band);
             model_stage    = 0;
             model_hold     = 1'b0;
             model_div_rst  = 1'b0;
@@ -186,14 +184,7 @@ module test_controller;
         end else begin
             case (model_stage)
                 0: begin
-                    model_accumulator = preset_code * 64;
-                    model_gear        = 0;
-                    model_periods     = 0;
-                    model_last        = 0;
-                    model_reversals   = 0;
-                    model_run         = 0;
-                    model_held        = 1'b0;
-                    model_band        = preset_band;
+                    model_load(preset_code, preset_band);
                     model_hold        = 1'b1;
                     model_div_rst     = 1'b1;
                 end
