@@ -1,0 +1,66 @@
+Closed-loop testbench failures
+==============================
+
+Preset far from the lock point
+------------------------------
+
+The bench took its preset from a ring biased by bench currents of the DAC's nominal values.
+The tail DAC gives about 1.4% more current than that, so the preset sat about 56 LSB from
+the real lock point, not 16. The bench now steps the preset pins through every band at mid
+code and one more code while the controller is disabled, measures the free-running ring of
+the whole IP on the tail DAC, and presets 16 LSB above the lock point that it finds.
+
+Tracking during the bias drift
+------------------------------
+
+The controller was released at 100 ns, while the DAC's reference still drifted, and the
+integrator took the drift for its lock crossing. The bench now probes and enables the
+controller only after 200 ns, and the integrator leaves the coarse gear after two reversals
+and climbs a gear on a run of equal decisions.
+
+Probe windows across the latching edge
+--------------------------------------
+
+The first probe windows ended at their slot's end, but the DAC latches a new band or code
+on the REF falling edge after the controller takes it, so half of each window saw the old
+setting. The windows now end a latch delay after their slot.
+
+Vanishing time step at a band change during start-up
+----------------------------------------------------
+
+With the preset pins at band 0 from the start, the controller's release from reset moved
+the band from 4 to 0 at 27.5 ns, while the bias was still starting, and the run stopped on a
+vanishing time step in the replica bias's cascode. The probes now start at the controller's
+reset band and code, so nothing changes before the bias has settled.
+
+NaN in the self-heating of a line driver
+----------------------------------------
+
+Runs under trap integration stopped on a vanishing time step with NaN reported from the Q
+line driver's npn13G2. A floating-point trap in a rerun at typical showed that the first
+invalid value comes from the detector's master latch (xqm3). Its regeneration time constant
+is about 3 ps, and trap integration of that growing mode fails at steps near 6 ps, after which
+every retried step starts from the NaN. The line driver is only the first self-heated device
+that reads it. The loop decks bound the step at 5 ps.
+
+Twice the time steps with XSPICE devices
+----------------------------------------
+
+ngspice drops trtol from 7 to 1 in any circuit with XSPICE devices. A 30 ns run of the loop
+deck took 2.3 minutes with trtol at 7 and was still running after 4.5 minutes at 1. Every deck
+now keeps trtol at 7 (``set xtrtol=7``), with its maximum step bounded in the deck.
+
+Progress held in ngspice's buffer
+---------------------------------
+
+ngspice's own echo waits in its output buffer when the output is a pipe, so the progress of a
+long run showed only at its end. The deck prints its progress through a shell echo.
+
+The whole loop takes about two hours a corner
+---------------------------------------------
+
+The run from the supply ramp through the probes, the gears and the 16 measured periods is
+960 ns of transient, and the whole IP simulates at 5 to 9 s of CPU a nanosecond, so a corner
+takes 80 to 145 minutes of one thread. That is over the 30 minutes a corner for which the
+specification lets the two-run form serve, so the run is ``make loop`` outside CI, and its
+rows stand in the pending list until the two-run loop bench is built.
