@@ -126,7 +126,8 @@ def probe_control(slots, vddd):
                   "let pick_code = floor(code_b+0.5)", "end"]
     lines += ["print pick_band", "print pick_code",
               "if pick_band < 0", "echo no band reaches the target", "quit", "end",
-              f"let preset = pick_code+{START_OFFSET_LSB}"]
+              f"let preset = pick_code+{START_OFFSET_LSB}",
+              "if preset > 1023", f"let preset = pick_code-{START_OFFSET_LSB}", "end"]
     for index in range(10):
         lines += [f"let bit = floor(preset/{2 ** index})-2*floor(preset/{2 ** (index + 1)})",
                   f"let level = bit*{vddd}", f"alter vxc{index} dc = $&level"]
@@ -234,7 +235,6 @@ wrdata loop.txt {vectors}
 
 def preset(log):
     """Band and code that the run chose, checked against lock_code() on its own probes."""
-    slots = probe_slots()
     names = [f"probe_band{band}" for band in range(BANDS)] + ["probe_code"]
     found = bench.measures(log, names + ["pick_band", "pick_code"])
     band, code = lock_code([found[name] for name in names[:BANDS]], found["probe_code"])
@@ -243,8 +243,9 @@ def preset(log):
                                f"where lock_code() gives band {band}, code {code}")
     print("free-running at code 512: " + ", ".join(f"{found[name] / 1e9:.4f}" for name in names[:BANDS])
           + f" GHz; band {PROBE_BAND} at code {PROBE_CODE}: {found['probe_code'] / 1e9:.4f} GHz", flush=True)
-    print(f"estimated lock point band {band}, code {code}; preset code {code + START_OFFSET_LSB}", flush=True)
-    return band, code + START_OFFSET_LSB
+    preset_code = code + START_OFFSET_LSB if code + START_OFFSET_LSB <= 1023 else code - START_OFFSET_LSB
+    print(f"estimated lock point band {band}, code {code}; preset code {preset_code}", flush=True)
+    return band, preset_code
 
 
 def level(values, vddd):
