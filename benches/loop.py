@@ -28,10 +28,10 @@ PROBE_CYCLES = 8
 MID_CODE = 512
 PROBE_BAND = 4
 PROBE_CODE = 768
+# Pins change 1 ns into a period. The controller takes them at that period's REF rising
+# edge and the DAC latches its new band and code at the falling edge after it.
 PIN_LEAD = 1e-9
-# A pin change is taken by the controller at the next REF rising edge and latched by the
-# DAC at the falling edge after it.
-LATCH_DELAY = REF_PERIOD + REF_PERIOD / 2
+LATCH_DELAY = REF_RISE + REF_PERIOD / 2
 COMPUTE = 320e-9
 RELEASE = 340e-9
 TRACK_PERIODS = 62
@@ -58,6 +58,8 @@ def pwl(points):
 def probe_slots():
     """(band, code, start, length) of each probe of the free-running ring: every band at mid
     code, then PROBE_BAND at PROBE_CODE."""
+    if not PIN_LEAD < REF_RISE:
+        raise bench.BenchError("the preset pins must change before the REF rising edge of their period")
     slots, start = [], PROBE_START
     for band in [PROBE_BAND] + [band for band in range(BANDS) if band != PROBE_BAND]:
         slots.append((band, MID_CODE, start, BAND_SLOT))
@@ -77,7 +79,7 @@ def probe_name(slot):
 def probe_window(slot):
     """Start of the measured window of a probe, which ends a latch delay after its slot."""
     _, _, start, length = slot
-    return start + PIN_LEAD + length + LATCH_DELAY - PROBE_WINDOW
+    return start + length + LATCH_DELAY - PROBE_WINDOW
 
 
 def lock_code(band_hz, probe_hz):
@@ -137,6 +139,25 @@ def probe_control(slots, vddd):
     return "\n".join(lines)
 
 
+def transient(marks, stop, compute):
+    """The transient in steps: it stops after each mark to print the time reached, and after
+    COMPUTE to run the compute lines.
+
+    Only one stop is set at a time, because a stop on 'time > mark' stays true, and one on
+    equality is missed when no time point falls on the mark.
+    """
+    lines = [f"stop when time > {marks[0]:.4e}", f"tran {STEP} {stop:.4e} 0 {STEP} uic"]
+    for index, mark in enumerate(marks):
+        if abs(mark - COMPUTE) < 1e-12:
+            lines.append(compute)
+        # A shell echo reaches the pipe at once, where ngspice's own output waits in its buffer
+        lines += [f"shell echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "delete all"]
+        if index + 1 < len(marks):
+            lines.append(f"stop when time > {marks[index + 1]:.4e}")
+        lines.append("resume")
+    return "\n".join(lines)
+
+
 def preset_sources(slots):
     """Preset pins: a PWL through the probes, which ends at zero before the computation, in
     series with a DC source that the computation sets to the preset."""
@@ -170,16 +191,8 @@ def deck(corner):
     driven = " ".join(f"d_{pin}" for pin in pins)
     drivers = "\n".join(f"rdrive_{pin} d_{pin} {pin} 500" for pin in pins)
 
-    # Stop at the computation and every 50 ns, to print the time reached
-    marks = [mark for mark in np.arange(50e-9, stop, 50e-9) if abs(mark - COMPUTE) > 1e-12]
-    breaks = "\n".join(f"stop when time = {mark:.4e}" for mark in sorted(marks + [COMPUTE]))
-    steps = []
-    for mark in sorted(marks + [COMPUTE]):
-        if mark == COMPUTE:
-            steps.append(probe_control(slots, corner["vddd"]))
-        # A shell echo reaches the pipe at once, where ngspice's own output waits in its buffer
-        steps += [f"shell echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "resume"]
-    resumes = "\n".join(steps)
+    control = transient(sorted(set(np.arange(50e-9, stop, 50e-9).round(12)) | {COMPUTE}), stop,
+                        probe_control(slots, corner["vddd"]))
     return f"""
 .include "{root / 'cells' / 'ring.sp'}"
 .include "{root / 'cells' / 'grevo.sp'}"
@@ -223,9 +236,7 @@ aout [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrs
 
 .control
 save {vectors}
-{breaks}
-tran {STEP} {stop:.4e} 0 {STEP} uic
-{resumes}
+{control}
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt {vectors}

@@ -64,7 +64,11 @@ def probe_deck(bands_hz, probe_hz):
     frequencies = [bands_hz[band] if code == loop.MID_CODE else probe_hz for band, code, _, _ in slots]
     points = [(0, frequencies[0])]
     for slot, value in zip(slots, frequencies):
-        begin = slot[2] + loop.PIN_LEAD + loop.LATCH_DELAY
+        # Take the new setting at the REF falling edge after the first rising edge that
+        # follows the pin change, as the controller and the DAC do
+        pins = slot[2] + loop.PIN_LEAD
+        rise = loop.REF_RISE + np.ceil((pins - loop.REF_RISE) / loop.REF_PERIOD) * loop.REF_PERIOD
+        begin = rise + loop.REF_PERIOD / 2
         points += [(begin - 10e-12, points[-1][1]), (begin, value)]
     # Hold the last value, because a B-source PWL carries its last slope on
     points.append((1.0, points[-1][1]))
@@ -83,10 +87,7 @@ xring stand_in
 xana top
 {loop.preset_sources(slots)}
 .control
-stop when time = {loop.COMPUTE:.4e}
-tran 5p {stop:.4e} 0 5p uic
-{loop.probe_control(slots, VDDD)}
-resume
+{loop.transient([100e-9, loop.COMPUTE], stop, loop.probe_control(slots, VDDD))}
 {chr(10).join(f"meas tran level_c{index} find v(apc{index}) at={stop:.4e}" for index in range(10))}
 {chr(10).join(f"meas tran level_b{index} find v(apb{index}) at={stop:.4e}" for index in range(3))}
 .endc
@@ -102,6 +103,9 @@ def test_control_lines_agree_with_lock_code(tmp_path):
                           timeout=300, env={**os.environ, "HOME": str(tmp_path)})
     log = done.stdout + done.stderr
     print(log[-3000:])
+    # Check each stop came once, in order, with the computation after the probes
+    marks = [line for line in log.splitlines() if "condition met" in line]
+    assert len(marks) == 2 and "1e-07" in marks[0] and "3.2e-07" in marks[1]
     band, code = loop.preset(log)
     assert (band, code) == (1, loop.lock_code(BANDS_HZ, PROBE_HZ)[1] + loop.START_OFFSET_LSB)
     levels = grevo_bench.measures(log, [f"level_c{index}" for index in range(10)]
