@@ -18,12 +18,31 @@ integrator took the drift for its lock crossing. The bench now probes and enable
 controller only after 200 ns, and the integrator leaves the coarse gear after two reversals
 and climbs a gear on a run of equal decisions.
 
-Probe windows across the latching edge
---------------------------------------
+Probe windows in the wrong period
+---------------------------------
 
-The first probe windows ended at their slot's end, but the DAC latches a new band or code
-on the REF falling edge after the controller takes it, so half of each window saw the old
-setting. The windows now end a latch delay after their slot.
+The first probe windows ended at their slot's end, but the DAC latches a new band or code on
+a REF falling edge, so half of each window saw the old setting. The next version counted one
+more period for the controller's register, but a pin change 1 ns into a period is taken at
+that same period's REF rising edge, so each window then read the following probe's setting.
+The windows now end at the falling edge that latches each setting, and the probe test takes
+its latch times from REF itself, so it fails on either mistake.
+
+Stops missed after 200 ns
+-------------------------
+
+The run stopped on 'time = mark' to print its progress and to compute the preset. Those
+stops worked up to 200 ns and were missed after it, where no time point fell on the mark, so
+the computation ran at 500 ns, after the controller had been enabled with empty preset pins.
+The run now sets one stop on 'time > mark' at a time and deletes it once it has fired, and
+the probe test checks that each stop comes once and in order.
+
+A long run cut by its own time-out
+----------------------------------
+
+A typical run of an earlier draft was killed by the bench's 110-minute time-out at about
+600 ns. The time-out of ``benches/loop.py`` is now 175 minutes, inside the 180 minutes that
+``benches/long.toml`` gives the bench.
 
 Vanishing time step at a band change during start-up
 ----------------------------------------------------
