@@ -48,7 +48,7 @@ The whole transistor loop runs outside CI, because one corner takes 80 to 145 mi
 
 The run starts from a 10 ns supply ramp with the controller disabled, so the ring runs free at the preset pins on the tail DAC. After 200 ns, once the DAC's reference has settled, the bench steps the pins through every band at mid code and one more code, measures the free-running frequency, and sets the preset 16 LSB above the lock point that it finds. It enables the controller at 340 ns, and the controller holds the ring, aligns it and tracks through the gears to the final one. The figures come from the last 16 reference periods, and the bench refuses them unless SEL opened once a period around the reference edge with INJ_EN high, the outputs gave 32 edges a period, and EARLY reached both logic levels, each time with the sign of the measured error.
 
-No complete run of this version's loop bench is recorded yet. Runs of its earlier drafts at typical were cut short: one by the bench's own 110-minute time-out at about 600 ns, and in that run the control lines had missed their stops after 200 ns, so the probes were read in the wrong windows and the controller was enabled before its preset was set. Both faults are mended and covered by `tests/test_loop_probe.py`. The first landing's review reran the loop at typical, released after the bias had settled and preset near the lock point, and it locked with the replaced edge within -4.3 to +12.6 ps but with 27 ps of deterministic jitter from the DAC's slow switch gates (the design review's L3 and L14). That review run is not a run of this bench.
+No complete run of this version's loop bench is recorded yet. A shortened run of its deck at typical (the same deck with 10 reference periods after the enable, 440 ns, 52 minutes of one thread beside CI, run by hand at commit e8606ba) showed the start working: the probes read 3.606, 3.267, 2.953, 2.713, 2.518, 2.319, 2.153 and 2.015 GHz for bands 0 to 7 at code 512 and 2.640 GHz for band 4 at code 768, the control lines and `lock_code()` both chose band 1 at code 403, and the preset was 419. After the enable SEL opened once a period about 40 ps ahead of the reference crossing, the outputs gave 32 edges a period, and at code 419 the ring ran 0.35% slow (a 313.6 ps period), so the replaced edge came 16 to 30 ps late with EARLY low, and the coarse gear raised the code by 1 LSB a period. The lock point is therefore about 15 LSB above the estimate, because the fit takes band 4's code slope for every band; the preset still starts about 16 LSB from lock, on the slow side. Runs of its earlier drafts at typical were cut short: one by the bench's own 110-minute time-out at about 600 ns, and in that run the control lines had missed their stops after 200 ns, so the probes were read in the wrong windows and the controller was enabled before its preset was set. Both faults are mended and covered by `tests/test_loop_probe.py`. The first landing's review reran the loop at typical, released after the bias had settled and preset near the lock point, and it locked with the replaced edge within -4.3 to +12.6 ps but with 27 ps of deterministic jitter from the DAC's slow switch gates (the design review's L3 and L14). That review run is not a run of this bench.
 
 ## Getting started
 
