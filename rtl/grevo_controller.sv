@@ -11,7 +11,10 @@ module grevo_controller #(
     input  logic [1:0] win,
     input  logic [9:0] preset_code,
     input  logic [2:0] preset_band,
+    input  logic [5:0] preset_fraction,
+    input  logic [2:0] preset_gear,
     output logic [9:0] code,
+    output logic [5:0] fraction,
     output logic [2:0] band,
     output logic [1:0] ratio,
     output logic       hold,
@@ -87,16 +90,19 @@ module grevo_controller #(
 
     // Track the reference
     grevo_track track (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .en         (tracking && en),
-        .load       (start || !en),
-        .load_code  (preset_code),
-        .early      (early),
-        .win        (win),
-        .run_length (RUN_LENGTH),
-        .code       (code),
-        .gear       (gear)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .en            (tracking && en),
+        .load          (start || !en),
+        .load_code     (preset_code),
+        .load_fraction (preset_fraction),
+        .load_gear     (preset_gear),
+        .early         (early),
+        .win           (win),
+        .run_length    (RUN_LENGTH),
+        .code          (code),
+        .fraction      (fraction),
+        .gear          (gear)
     );
 
 endmodule

@@ -6,10 +6,13 @@ module grevo_track (
     input  logic       en,
     input  logic       load,
     input  logic [9:0] load_code,
+    input  logic [5:0] load_fraction,
+    input  logic [2:0] load_gear,
     input  logic       early,
     input  logic [1:0] win,
     input  logic [4:0] run_length,
     output logic [9:0] code,
+    output logic [5:0] fraction,
     output logic [2:0] gear
 );
 
@@ -97,8 +100,8 @@ module grevo_track (
             run         <= 5'd0;
             held        <= 1'b0;
         end else if (load) begin
-            accumulator <= {load_code, 6'd0};
-            gear        <= GEAR_COARSE;
+            accumulator <= {load_code, load_fraction};
+            gear        <= (load_gear > GEAR_FINAL) ? GEAR_FINAL : load_gear;
             periods     <= 3'd0;
             last_up     <= 1'b0;
             moved       <= 1'b0;
@@ -137,6 +140,7 @@ module grevo_track (
         end
     end
 
-    assign code = accumulator[15:6];
+    assign code     = accumulator[15:6];
+    assign fraction = accumulator[5:0];
 
 endmodule

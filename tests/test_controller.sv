@@ -14,6 +14,8 @@ module test_controller;
     logic [1:0] win = 2'bxx;
     logic [9:0] preset_code = 10'd500;
     logic [2:0] preset_band = 3'd5;
+    logic [5:0] preset_fraction = 6'd0;
+    logic [2:0] preset_gear = 3'd0;
 
     logic [9:0] code;
     logic [2:0] band;
@@ -22,6 +24,7 @@ module test_controller;
     logic       inj_en;
     logic       div_rst;
     logic [2:0] gear;
+    logic [5:0] fraction;
     logic       tracking;
 
     int passed = 0;
@@ -29,21 +32,24 @@ module test_controller;
     int missed = 0;
 
     grevo_controller dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .en          (en),
-        .early       (early),
-        .win         (win),
-        .preset_code (preset_code),
-        .preset_band (preset_band),
-        .code        (code),
-        .band        (band),
-        .ratio       (ratio),
-        .hold        (hold),
-        .inj_en      (inj_en),
-        .div_rst     (div_rst),
-        .gear        (gear),
-        .tracking    (tracking)
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .en              (en),
+        .early           (early),
+        .win             (win),
+        .preset_code     (preset_code),
+        .preset_band     (preset_band),
+        .preset_fraction (preset_fraction),
+        .preset_gear     (preset_gear),
+        .code            (code),
+        .fraction        (fraction),
+        .band            (band),
+        .ratio           (ratio),
+        .hold            (hold),
+        .inj_en          (inj_en),
+        .div_rst         (div_rst),
+        .gear            (gear),
+        .tracking        (tracking)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -71,7 +77,7 @@ module test_controller;
     // $isunknown of a concatenation returns 1 in Icarus 13 even when every bit is known, so a
     // reduction XOR is used instead.
     function automatic logic known_outputs();
-        return (^{code, band, ratio, hold, inj_en, div_rst, gear, tracking}) !== 1'bx;
+        return (^{code, fraction, band, ratio, hold, inj_en, div_rst, gear, tracking}) !== 1'bx;
     endfunction
 
     // Reference model of the sequence and the integrator
@@ -154,10 +160,11 @@ module test_controller;
         end
     endtask
 
-    // Load the integrator's model with a code and band
-    task automatic model_load(input logic [9:0] load_code, input logic [2:0] load_band);
-        model_accumulator = load_code * 64;
-        model_gear        = 0;
+    // Load the integrator's model with a code, its fraction, a gear and a band
+    task automatic model_load(input logic [9:0] load_code, input logic [5:0] load_fraction,
+                              input logic [2:0] load_gear, input logic [2:0] load_band);
+        model_accumulator = load_code * 64 + load_fraction;
+        model_gear        = load_gear > 6 ? 6 : load_gear;
         model_periods     = 0;
         model_last        = 0;
         model_reversals   = 0;
@@ -168,14 +175,14 @@ module test_controller;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            model_load(10'd512, 3'd4);
+            model_load(10'd512, 6'd0, 3'd0, 3'd4);
             model_stage       = 0;
             model_hold        = 1'b0;
             model_div_rst     = 1'b0;
             model_inj_en      = 1'b0;
             model_tracking    = 1'b0;
         end else if (!en) begin
-            model_load(preset_code, preset_band);
+            model_load(preset_code, preset_fraction, preset_gear, preset_band);
             model_stage    = 0;
             model_hold     = 1'b0;
             model_div_rst  = 1'b0;
@@ -184,7 +191,7 @@ module test_controller;
         end else begin
             case (model_stage)
                 0: begin
-                    model_load(preset_code, preset_band);
+                    model_load(preset_code, preset_fraction, preset_gear, preset_band);
                     model_hold        = 1'b1;
                     model_div_rst     = 1'b1;
                 end
@@ -209,8 +216,9 @@ module test_controller;
             check(known_outputs(),
                   $sformatf("output unknown: %b", {code, band, ratio, hold, inj_en, div_rst,
                   gear, tracking}));
-            check(code == model_accumulator[15:6], $sformatf("code %0d, expected %0d", code,
-                  model_accumulator[15:6]));
+            check({code, fraction} == model_accumulator[15:0],
+                  $sformatf("code %0d and fraction %0d, expected %0d and %0d", code, fraction,
+                  model_accumulator[15:6], model_accumulator[5:0]));
             check(dut.track.accumulator == model_accumulator[15:0],
                   $sformatf("accumulator %h, expected %h", dut.track.accumulator,
                   model_accumulator[15:0]));
@@ -388,6 +396,9 @@ module test_controller;
     int   first_turn;
     int   second_turn;
     logic wrapped;
+    int   changes;
+    logic [9:0] settled_code;
+    logic [5:0] settled_fraction;
 
     initial begin
         $timeformat(-9, 1, "", 0);
@@ -649,6 +660,37 @@ module test_controller;
         check(coarsest_gear(200, 599) == 0, "stranded start: coarse gear not reached");
         check(coarsest_gear(568, 599) == 6 && error_at(599) <= 1.0,
               "stranded start: no lock in the final gear at the end");
+
+        // Restart in the final gear from a settled state
+        // The code, its fraction and the gear at the end of a lock are preset, as after a settling
+        // run, and the code must dither between neighbours at once, each change against its error.
+        $display("test_controller: closed loop, restart from a settled state");
+        lock(500.4);
+        settled_code     = code;
+        settled_fraction = fraction;
+        preset_fraction  = fraction;
+        preset_gear      = 3'd7;
+        start(settled_code);
+        check(gear == 3'd6 && {code, fraction} == {settled_code, settled_fraction},
+              $sformatf("restart: gear %0d, code %0d and fraction %0d not the preset", gear, code,
+              fraction));
+        begin_loop(500.4, 0.0, 0.0);
+        follow(10);
+        changes = 0;
+        for (int p = 1; p < 10; p++) begin
+            if (code_log[p] != code_log[p - 1]) begin
+                changes++;
+                check((code_log[p] > code_log[p - 1]) == (code_log[p - 1] < target_log[p - 1]),
+                      $sformatf("restart: code %0d to %0d with the target at %.1f", code_log[p - 1],
+                      code_log[p], target_log[p - 1]));
+            end
+        end
+        $display("test_controller: %0d code changes in 10 periods, code %0d to %0d", changes,
+                 code_log[0], code_log[9]);
+        check(coarsest_gear(0, 9) == 6 && changes >= 2 && worst_error(0, 9) <= 1.0,
+              $sformatf("restart: %0d code changes, coarsest gear %0d", changes, coarsest_gear(0, 9)));
+        preset_fraction = 6'd0;
+        preset_gear     = 3'd0;
 
         // Single reversal in the coarse gear
         // Move the target down as soon as the decisions first turn down, so the second reversal
