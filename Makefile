@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/grevo.toml
 
-.PHONY: all setup rtl test loop ring signoff pending plots clean
+.PHONY: all setup rtl test loop settle loop-long ring signoff pending plots clean
 
 all: rtl
 
@@ -27,9 +27,19 @@ build/rtl/grevo_cosim.vvp: benches/grevo_cosim.sv rtl/*.sv
 test: setup rtl
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m pytest -v tests
 
-# Typical closed loop on transistors, printing its figures (about two hours)
+CORNER ?= typical
+
+# Ten periods of the closed loop on transistors from the recorded settling run (about 20 minutes)
 loop: setup rtl
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/long.toml loop --corner typical --out build/signoff/loop
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+
+# Settling run on the behavioural ring; rewrites the corner's entry of benches/loop_start.toml (over an hour)
+settle: setup rtl
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/long.toml settle --corner $(CORNER) --out build/signoff/settle-$(CORNER)
+
+# Whole closed loop on transistors from the supply ramp, printing its figures (about two hours)
+loop-long: setup rtl
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/long.toml loop_long --corner $(CORNER) --out build/signoff/loop-long-$(CORNER)
 
 ring: setup
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) ring --corner typical

@@ -1,4 +1,4 @@
-# Closed-loop testbench on transistors
+# Closed-loop testbench on transistors, one run from the supply ramp
 
 import sys
 from pathlib import Path
@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 import grevo_bench as bench
-import measure
+import loop
 
 RATIO = 32
 REF_PERIOD = 10e-9
@@ -41,14 +41,7 @@ STEP = 5e-12
 # than the detector's offset limit.
 SIGN_DEAD_ZONE = 3e-12
 
-SAVED = {
-    "s4p": "v(xana.xring.s4p)", "s4n": "v(xana.xring.s4n)", "rp": "v(xana.rp)", "rn": "v(xana.rn)",
-    "selp": "v(xana.selp)", "seln": "v(xana.seln)",
-    "ckip": "v(ckip)", "ckin": "v(ckin)", "ckqp": "v(ckqp)", "ckqn": "v(ckqn)", "early": "v(early)",
-    "hold": "v(hold)", "inj_en": "v(inj_en)", "gear0": "v(gear0)", "gear1": "v(gear1)", "gear2": "v(gear2)",
-    **{f"c{index}": f"v(c{index})" for index in range(10)},
-    "ivdda": "i(vdda)", "ivddd": "i(vddd)",
-}
+SAVED = {short: name for short, name in loop.SAVED.items() if not short.startswith("f")}
 
 
 def pwl(points):
@@ -190,6 +183,10 @@ def deck(corner):
     pins = [f"c{index}" for index in range(10)] + [f"b{index}" for index in range(3)] + ["ratio0", "ratio1", "hold", "inj_en", "div_rst"]
     driven = " ".join(f"d_{pin}" for pin in pins)
     drivers = "\n".join(f"rdrive_{pin} d_{pin} {pin} 500" for pin in pins)
+    fixed = " ".join(["fixed"] * 9)
+    fixed_digital = " ".join(f"dfixed{index}" for index in range(9))
+    fraction_queue = " ".join(f"qf{index}" for index in range(6))
+    fraction = " ".join(f"f{index}" for index in range(6))
 
     control = transient(sorted(set(np.arange(50e-9, stop, 50e-9).round(12)) | {COMPUTE}), stop,
                         probe_control(slots, corner["vddd"]))
@@ -224,12 +221,15 @@ cqn ckqn 0 50f
 .model to_digital adc_bridge(in_low={{0.3*vddd}} in_high={{0.7*vddd}} rise_delay=50p fall_delay=50p)
 .model to_analog dac_bridge(out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1f t_rise=50p t_fall=50p)
 .model controller d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=50p
-aclk [ref arst aen early win0 win1 {' '.join(f'apc{i}' for i in range(10))} {' '.join(f'apb{i}' for i in range(3))}]
-+ [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band}] to_digital
-actl [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band}]
-+ [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2] controller
-aout [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2]
-+ [{driven} gear0 gear1 gear2] to_analog
+aclk [ref arst aen early win0 win1 {' '.join(f'apc{i}' for i in range(10))} {' '.join(f'apb{i}' for i in range(3))} {fixed}]
++ [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band} {fixed_digital}] to_digital
+actl [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band} {fixed_digital}]
++ [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2 {fraction_queue}] controller
+aout [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2 {fraction_queue}]
++ [{driven} gear0 gear1 gear2 {fraction}] to_analog
+
+* fraction and gear presets at zero, the coarse gear
+vfixed fixed 0 0
 
 * output resistance of the controller's cells
 {drivers}
@@ -259,140 +259,11 @@ def preset(log):
     return band, preset_code
 
 
-def level(values, vddd):
-    """Logic level of samples read as the controller's bridge reads them: 1, 0, or -1 between."""
-    values = np.asarray(values, dtype=float)
-    return np.where(values >= 0.7 * vddd, 1, np.where(values <= 0.3 * vddd, 0, -1))
-
-
-def check_injection(time, select, inj_en, ref_edges, ring_period, vddd):
-    """SEL opens once in each reference period, around that period's reference edge, with INJ_EN high.
-
-    ref_edges are the measured reference edges; SEL's rising crossings must number exactly
-    one in each interval from half a reference period before an edge to half after it, and
-    its centre must lie within half a ring period of the edge.
-    """
-    rise = measure.crossings(time, select, 0.0, "rise")
-    fall = measure.crossings(time, select, 0.0, "fall")
-    half = np.median(np.diff(ref_edges)) / 2
-    for edge in ref_edges:
-        opened = rise[(rise > edge - half) & (rise <= edge + half)]
-        if opened.size != 1:
-            raise bench.BenchError(f"SEL opened {opened.size} times around the reference edge at {edge * 1e9:.3f} ns")
-        closed = fall[fall > opened[0]]
-        if closed.size == 0:
-            raise bench.BenchError(f"SEL did not close after {opened[0] * 1e9:.3f} ns")
-        centre = (opened[0] + closed[0]) / 2
-        if abs(centre - edge) > ring_period / 2:
-            raise bench.BenchError(f"SEL centred {(centre - edge) * 1e12:.0f} ps from the reference edge "
-                                   f"at {edge * 1e9:.3f} ns, not on the replaced cycle")
-        if level(np.interp(edge, time, inj_en), vddd) != 1:
-            raise bench.BenchError(f"INJ_EN not high at the reference edge at {edge * 1e9:.3f} ns")
-
-
-def check_count(edges, ref_edges, ratio):
-    """Exactly ratio output edges in each reference period."""
-    counts = np.histogram(edges, bins=ref_edges)[0]
-    if not np.all(counts == ratio):
-        raise bench.BenchError(f"output edges a reference period {sorted(set(counts.tolist()))}, not {ratio}")
-
-
-def check_early(early_levels, errors, dead_zone):
-    """EARLY at both logic levels, each decision of the sign of the measured error.
-
-    early_levels holds 1, 0 or -1 (between the thresholds) for each measured reference edge,
-    and errors the ring edge minus the reference edge. A ring edge ahead of the reference
-    (negative error) must read EARLY high where the error exceeds the dead zone.
-    """
-    early_levels = np.asarray(early_levels)
-    errors = np.asarray(errors, dtype=float)
-    if early_levels.shape != errors.shape or early_levels.size == 0:
-        raise bench.BenchError("EARLY and the errors do not cover the same edges")
-    if np.any(early_levels < 0):
-        raise bench.BenchError("EARLY sat between the logic thresholds at a decision")
-    if not (np.any(early_levels == 1) and np.any(early_levels == 0)):
-        raise bench.BenchError("EARLY did not reach both logic levels in the measured periods")
-    wrong = (np.abs(errors) > dead_zone) & ((errors < 0) != (early_levels == 1))
-    if np.any(wrong):
-        index = int(np.flatnonzero(wrong)[0])
-        raise bench.BenchError(f"EARLY read {early_levels[index]} for an error of {errors[index] * 1e12:.1f} ps")
-
-
-def figures(path, corner):
-    """Lock error, jitter, duty and power over the last reference periods, after the checks
-    that injection happened on the right cycle and that EARLY follows the error."""
-    data = measure.read_wrdata(path, list(SAVED.values()))
-    columns = {short: data[name] for short, name in SAVED.items()}
-    time = data["time"]
-    vddd = corner["vddd"]
-
-    ref_edges = measure.crossings(time, columns["rp"], columns["rn"], "rise")
-    ring_edges = measure.crossings(time, columns["s4n"], columns["s4p"], "rise")
-    release = measure.crossings(time, columns["hold"], 0.5 * vddd, "fall")[0]
-    after = ref_edges[ref_edges > release]
-    if len(after) < MEASURED + 4:
-        raise bench.BenchError("too few reference edges after the release")
-    first_injection = after[1]
-    errors = measure.lock_errors(after[1:], ring_edges, RATIO, first_injection)
-    window = after[-MEASURED - 1:]
-    window_start, stop = window[0], window[-1]
-    last = errors[-MEASURED:]
-
-    # Final gear reached before the window
-    gear = 4 * level(columns["gear2"], vddd) + 2 * level(columns["gear1"], vddd) + level(columns["gear0"], vddd)
-    final = time[gear == 6]
-    if not len(final) or final[0] > window_start:
-        raise bench.BenchError("the final gear was not reached before the measured periods")
-    inside = (time >= window_start) & (time <= stop)
-    coarsest = int(gear[inside].min())
-
-    # Injection once a period on the replaced cycle, outputs at N times the reference
-    ring_period = REF_PERIOD / RATIO
-    check_injection(time, columns["selp"] - columns["seln"], columns["inj_en"], window[1:], ring_period, vddd)
-    outputs = {}
-    for name, positive, negative in (("i", "ckip", "ckin"), ("q", "ckqp", "ckqn")):
-        rise = measure.crossings(time, columns[positive], columns[negative], "rise")
-        fall = measure.crossings(time, columns[positive], columns[negative], "fall")
-        check_count(rise, window, RATIO)
-        keep = lambda edges: edges[(edges >= window_start) & (edges <= stop)]
-        outputs[name] = (keep(rise), keep(fall))
-
-    # EARLY of each measured edge, read 2 ns after it
-    decided = level(np.interp(window[1:] + 2e-9, time, columns["early"]), vddd)
-    check_early(decided, last, SIGN_DEAD_ZONE)
-
-    jitter = max(measure.deterministic_jitter_pp(edges, ring_period) for pair in outputs.values() for edges in pair)
-    duties = []
-    for rise, fall in outputs.values():
-        duty = measure.duty_cycles(rise, fall)
-        duties += [duty, [100 - value for value in duty]]
-    duty_min, duty_max = measure.duty_range(duties)
-    power = measure.power_mw(time, {"vdda": columns["ivdda"], "vddd": columns["ivddd"]},
-                             {"vdda": corner["vdd"], "vddd": vddd}, window_start, stop)
-
-    # Code held in the window, read from the DAC's inputs
-    bits = [level(np.interp(window[1:] + 2e-9, time, columns[f"c{index}"]), vddd) for index in range(10)]
-    if any(np.any(bit < 0) for bit in bits):
-        raise bench.BenchError("a CODE bit sat between the logic thresholds")
-    codes = sum(bit * 2 ** index for index, bit in enumerate(bits))
-    return {
-        "lock_error_ps": max(abs(value) for value in last) * 1e12,
-        "dj_pp_ps": jitter * 1e12,
-        "power_mw": power,
-        "duty_min_pct": duty_min,
-        "duty_max_pct": duty_max,
-        "early_changes": int(np.sum(np.diff(decided) != 0)),
-        "coarsest_gear": coarsest,
-        "code_min": int(codes.min()),
-        "code_max": int(codes.max()),
-    }
-
-
 def run():
     corner = bench.corner()
     log = bench.run("loop", deck(corner), minutes=175)
     _, code = preset(log)
-    found = figures(bench.folder() / "loop.txt", corner)
+    found = loop.figures(bench.folder() / "loop.txt", corner, MEASURED)
     found["start_offset_lsb"] = code - (found["code_min"] + found["code_max"]) / 2
     bench.report(found)
 

@@ -8,11 +8,15 @@ import numpy as np
 from grevo_bench import BenchError
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, repeated_times="fail"):
     """Vectors of a wrdata file written with wr_singlescale and wr_vecnames, keyed by name and 'time'.
 
-    names=None returns every vector in the file's order.
+    names=None returns every vector in the file's order. With repeated_times="last", rows that
+    repeat the time of the row before are dropped but the last of them, as ngspice writes them
+    where the solver shrinks its step to nothing at a breakpoint; time that falls still fails.
     """
+    if repeated_times not in ("fail", "last"):
+        raise BenchError(f"repeated_times {repeated_times!r} is not 'fail' or 'last'")
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
@@ -33,6 +37,8 @@ def read_wrdata(path, names):
         raise BenchError(f"{path}: fewer than two rows or a row of the wrong length")
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: NaN or infinite value")
+    if repeated_times == "last":
+        table = table[np.append(np.diff(table[:, 0]) != 0, True)]
     if not np.all(np.diff(table[:, 0]) > 0):
         raise BenchError(f"{path}: time does not increase")
 

@@ -269,8 +269,11 @@ in ``signoff/pending`` under the key named.
      - The whole transistor loop takes about an hour of CPU a corner.
      - serious
      - The specification's two-run loop bench.
-     - Not built yet (``l13_two_run_loop``). The whole transistor loop runs outside CI as
-       ``make loop``, and its last result is in the README.
+     - ``benches/loop.py``: ``make settle`` fits the behavioural ring at the corner and runs
+       the settling run, whose end state it records in ``benches/loop_start.toml``; the
+       sign-off's loop bench runs the ten transistor periods from that state. The code-step
+       comparison with the model is not built yet (``l13_two_run_loop``). The whole
+       transistor loop from the supply ramp stays as ``make loop-long``.
    * - L14
      - Tracking began while the bias still drifted, the integrator took the drift for the
        lock crossing, geared down and was stranded 0.9% slow.
@@ -287,8 +290,10 @@ in ``signoff/pending`` under the key named.
      - Find the cause, or settle one solver setting for every deck.
      - The NaN starts in the detector's master latch (xqm3), whose regeneration time
        constant of about 3 ps makes trap integration unstable at steps near 6 ps; the line
-       driver is only the first device to read it. The loop decks bound the step at 5 ps.
-       Every bench at every corner with two stop times is not run yet
+       driver is only the first device to read it. Started from the bias at rest, both loop
+       runs still stopped under trap three periods after the release with a 5 ps and a
+       2.5 ps step, and ran through under Gear, so the loop decks run under Gear with a
+       5 ps step. Every bench at every corner with two stop times is not run yet
        (``l15_two_stop_times``).
 
 Findings of the plan's revision
@@ -307,7 +312,11 @@ Findings of the plan's revision
      - Ten transistor periods started near lock cannot show a correction.
      - serious
      - Start the transistor run from the settling run's end state.
-     - Not built yet, comes with the two-run loop (``l13_two_run_loop``).
+     - The transistor run takes band, code, fraction and gear from the settling run through
+       the controller's preset pins, and its figures are refused unless the code changes
+       and each change opposes the error that decided it (``check_corrections``, tested in
+       ``tests/test_loop_fit.py``; the controller test restarts from a settled state and
+       needs two code changes in ten periods).
    * - V2
      - A one-gear climb on a run of 16 cannot recover a large error in time, and a crossing
        at lock climbs too far.
@@ -320,7 +329,10 @@ Findings of the plan's revision
      - A settling run wholly on the real-number model eases the specification.
      - serious
      - The settling run keeps every block but the ring and dividers as transistors.
-     - Not built yet (``l13_two_run_loop``).
+     - The settling run keeps every block but the ring as transistors, dividers included.
+       Its ring (``benches/ring_behavioural.sp``) has the real replica bias, tap buffers and
+       stage loads, and takes its rate from the tail current sensed in a copy of the
+       stages' tails.
    * - V4
      - Without the swing trim that follows the code, the band span falls short.
      - serious

@@ -21,6 +21,7 @@ REF_EDGE = RELEASE + 2.5e-9
 VDDD = 1.2
 CODE = 407
 CORNER = {"vdd": 2.5, "vddd": VDDD}
+MEASURED = 16
 
 
 def write(path, lock_error=7e-12, i_offset=0.2, q_offset=-0.1, early=None, drop=None, ring_hz=RING_HZ,
@@ -74,7 +75,7 @@ def test_lock_error_and_power(tmp_path):
     assert figures["power_mw"] == pytest.approx(25.0 + 1.2, rel=1e-3)
     assert figures["dj_pp_ps"] < 0.2
     assert figures["code_min"] == CODE and figures["code_max"] == CODE
-    assert figures["early_changes"] == loop.MEASURED - 1
+    assert figures["early_changes"] == MEASURED - 1
 
 
 def test_late_and_early_ring_give_magnitudes(tmp_path):

@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import grevo_bench
-import loop
+import loop_long as loop
 
 # Free-running frequencies of a ring at mid code, fastest band first, and PROBE_BAND at PROBE_CODE
 BANDS_HZ = [3.65e9, 3.30e9, 2.99e9, 2.74e9, 2.52e9, 2.31e9, 2.15e9, 2.01e9]

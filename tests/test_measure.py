@@ -74,6 +74,33 @@ def test_read_wrdata_garbled_file_raises(tmp_path, how):
         read_wrdata(path, ["v(first)"])
 
 
+def test_read_wrdata_keeps_the_last_of_repeated_times(tmp_path):
+    lines = WRDATA.read_text().splitlines()
+    whole = read_wrdata(WRDATA, ["v(first)"])
+    repeat = lines[5].split()
+    repeat[1] = "9.5e+00"
+    lines.insert(6, " ".join(repeat))
+    path = tmp_path / "repeated.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError):
+        read_wrdata(path, ["v(first)"])
+    vectors = read_wrdata(path, ["v(first)"], repeated_times="last")
+    assert len(vectors["time"]) == len(whole["time"])
+    assert vectors["v(first)"][4] == 9.5
+    np.testing.assert_array_equal(np.delete(vectors["v(first)"], 4), np.delete(whole["v(first)"], 4))
+
+
+def test_read_wrdata_falling_time_fails_even_with_repeats_allowed(tmp_path):
+    lines = WRDATA.read_text().splitlines()
+    lines[5], lines[6] = lines[6], lines[5]
+    path = tmp_path / "falling.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError):
+        read_wrdata(path, ["v(first)"], repeated_times="last")
+    with pytest.raises(BenchError):
+        read_wrdata(WRDATA, ["v(first)"], repeated_times="first")
+
+
 def test_read_wrdata_missing_file_or_name_raises(tmp_path):
     with pytest.raises(BenchError, match="no such file"):
         read_wrdata(tmp_path / "absent.txt", ["v(first)"])

@@ -1,6 +1,9 @@
 Closed-loop testbench failures
 ==============================
 
+The notes below cover the single run from the supply ramp (``benches/loop_long.py``) and the
+two-run bench that replaced it in the sign-off (``benches/loop.py``).
+
 Preset far from the lock point
 ------------------------------
 
@@ -81,5 +84,45 @@ The whole loop takes about two hours a corner
 The run from the supply ramp through the probes, the gears and the 16 measured periods is
 960 ns of transient, and the whole IP simulates at 5 to 9 s of CPU a nanosecond, so a corner
 takes 80 to 145 minutes of one thread. That is over the 30 minutes a corner for which the
-specification lets the two-run form serve, so the run is ``make loop`` outside CI, and its
-rows stand in the pending list until the two-run loop bench is built.
+specification lets the two-run form serve, so the run is ``make loop-long`` outside CI.
+
+No operating point of the analog top
+------------------------------------
+
+Neither ngspice's operating point nor its transient operating point converges for the tail
+DAC with the replica bias, with or without guesses for a few nodes, and a start with ``uic``
+from settled values of the bias nodes stops at the first time point in the DAC's npn13G2,
+whose internal nodes start at zero. The two-run bench therefore powers the analog top up once
+with the behavioural ring stopped, REF low and the controller's pins at the preset. Nothing
+switches fast in that run, so it takes 1 ns steps and about 20 seconds for 800 ns. Every node
+of its end state is then given as an initial condition without ``uic``, which ngspice holds
+while it solves the operating point, and the operating point converges. The power-up first
+stopped on a vanishing time step in the Q line driver, whose input sat balanced at its
+high-gain point under steps of 1 ns. It now stops the behavioural stages away from balance
+and runs under Gear.
+
+Trap integration stops three periods after the release
+------------------------------------------------------
+
+With the loop started from that state, both runs stopped under trap on a vanishing time step
+reported in the replica bias's cascode at 27.5 ns, the third REF falling edge and about 5 ns
+after the ring's release, with a 5 ps and with a 2.5 ps maximum step. The same deck under
+Gear ran through. The loop decks run under Gear.
+
+A band decode with a step
+-------------------------
+
+The behavioural ring first took its rate from the band bits through comparisons, whose
+output steps as a bit crosses its threshold, and the settling run stopped on a vanishing time
+step at the same edge. The band bits are now decoded through a tanh 50 mV wide.
+
+The behavioural ring fitted to the loaded transistor ring
+---------------------------------------------------------
+
+A code 1 LSB away from lock moves the replaced edge by about 2.3 ps a period, and in the final
+gear ten transistor periods move the integrator by 0.16 LSB, so the transistor run can show a
+lock only if the settling run's lock code is within about 1 LSB of the transistor ring's.
+The bench therefore measures the transistor ring, biased by the tail DAC and the replica
+bias, at every band at mid code and then at 24 codes on both sides of the estimated lock
+code, and the behavioural ring passes through those points as a function of the sensed tail
+current.
