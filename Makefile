@@ -31,7 +31,7 @@ CORNER ?= typical
 
 # Ten periods of the closed loop on transistors from the recorded settling run (about 20 minutes)
 loop: setup rtl
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/long.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
 # Settling run on the behavioural ring; rewrites the corner's entry of benches/loop_start.toml (over an hour)
 settle: setup rtl

@@ -12,6 +12,7 @@ import numpy as np
 
 import grevo_bench as bench
 import measure
+import ring
 
 RATIO = 32
 REF_PERIOD = 10e-9
@@ -21,6 +22,9 @@ BANDS = 8
 START_OFFSET_LSB = 16
 GEAR_FINAL = 6
 STEP = 5e-12
+# The settling run's ring is smooth, and its figures are not the sign-off's, so it takes
+# twice the step, which halves its time.
+SETTLE_STEP = 10e-12
 
 # Fit of the transistor ring: every band at mid code, then the chosen band on both sides of
 # its lock code, each from the bias's operating point with the ring released by SEL.
@@ -201,7 +205,6 @@ def fit_deck(bands, code, corner, ic):
         sources += [f"vb{bit} ab{bit} 0 dc 0", f"rb{bit} ab{bit} b{bit} 1k"]
     codes = " ".join(f"c{bit}" for bit in range(10))
     taps = "\n".join(f"xload{tap} t{tap}p t{tap}n l{tap}p l{tap}n vbn vdda 0 tap_buffer" for tap in range(1, 5))
-    release = FIT_RELEASE * 1e9
     return f"""
 .include "{bench.ROOT / 'cells' / 'ring.sp'}"
 .include "{bench.ROOT / 'benches' / 'ring_sense.sp'}"
@@ -220,14 +223,7 @@ xdac ref {codes} b0 b1 b2 idac iref vbn bh0 bh1 bh2 vdda vddd 0 tail_dac
 {ic}
 
 * ring held on its reference input, then released
-vselp aselp vdda pwl(0 0 {release:g}n 0 {release + 0.05:g}n -0.3)
-vseln aseln vdda pwl(0 -0.3 {release:g}n -0.3 {release + 0.05:g}n 0)
-rselp aselp selp 100
-rseln aseln seln 100
-vrp arp vdda 0
-vrn arn vdda -0.3
-rrp arp rp 100
-rrn arn rn 100
+{ring.held_select(FIT_RELEASE)}
 
 * ring, its tail current sensed as the behavioural ring senses it, taps loaded
 xring selp seln rp rn t1p t1n t2p t2n t3p t3n t4p t4n idac iref bh0 bh1 bh2 vbn vdda 0 ring
@@ -398,12 +394,14 @@ vref ref 0 0
 * at their high-gain point, where the long time steps of this run cannot follow them.
 .ic v(xana.xring.xcore.d1)=0.25 v(xana.xring.xcore.d2)=0.25 v(xana.xring.xcore.d3)=0.25 v(xana.xring.xcore.d4)=0.25
 
-* Gear damps the latches' fast modes, on which trap rings at these long steps
+* Gear damps the latches' fast modes, on which trap rings at long steps, and the steps stay
+* under 0.1 ns, because under 1 ns steps a run at one code of four stopped on NaN in the Q
+* line driver's self-heating at 74 ns.
 .option method=gear
 
 .control
 set filetype=ascii
-tran 1n {STATIC_RUN:.4e} 0 1n uic
+tran 10n {STATIC_RUN:.4e} 0 0.1n uic
 meas tran bias_early avg v(xana.xring.isense) from={STATIC_RUN - 2 * BIAS_SETTLED:.4e} to={STATIC_RUN - BIAS_SETTLED:.4e}
 meas tran bias_late avg v(xana.xring.isense) from={STATIC_RUN - BIAS_SETTLED:.4e} to={STATIC_RUN:.4e}
 linearize
@@ -438,7 +436,7 @@ def top_conditions(state, transistor_ring):
     return "\n".join(lines)
 
 
-def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt"):
+def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt", step=STEP):
     """The analog top around the controller in d_cosim, with the bias started from its settled
     state at the preset and the controller in reset.
 
@@ -463,8 +461,8 @@ def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt"
     drivers = "\n".join(f"rdrive_{pin} d_{pin} {pin} 500" for pin in outputs)
     includes = "\n".join(f'.include "{path}"' for path in ring_files)
     marks = sorted(set(np.arange(50e-9, stop, 50e-9).round(12)))
-    control = [f"tran {STEP} {stop:.4e} 0 {STEP}"] if not marks else \
-        [f"stop when time > {marks[0]:.4e}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
+    control = [f"tran {step} {stop:.4e} 0 {step}"] if not marks else \
+        [f"stop when time > {marks[0]:.4e}", f"tran {step} {stop:.4e} 0 {step}"]
     for index, mark in enumerate(marks):
         # A shell echo reaches the pipe at once, where ngspice's own output waits in its buffer
         control += [f"shell echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "delete all"]
@@ -494,8 +492,10 @@ ven aen 0 pwl(0 0 {ENABLE * 1e9:.3f}n 0 {ENABLE * 1e9 + 0.05:.3f}n {{vddd}})
 {ic}
 
 * Under trap the detector's and dividers' latches, regenerating in a few ps, stop the run on a
-* vanishing time step within three periods of the release; Gear damps them.
-.option method=gear
+* vanishing time step within three periods of the release, and Gear alone still stopped at a
+* REF falling edge at one code of four. A 1 nS shunt on every node, under 1e-5 of any bias
+* current, gives the nodes that float between switched devices a path, and the run passes.
+.option method=gear rshunt=1e9
 
 * controller in d_cosim with 50 ps bridges
 .model to_digital adc_bridge(in_low={{0.3*vddd}} in_high={{0.7*vddd}} rise_delay=50p fall_delay=50p)
@@ -764,6 +764,7 @@ def calibrate(corner, band, lock):
         try:
             results[code] = calibration_error(corner, band, code)
         except bench.BenchError as error:
+            print(f"calibration at code {code} failed: {error}", flush=True)
             failures.append(error)
 
     threads = [threading.Thread(target=one, args=(code,)) for code in codes]
@@ -872,7 +873,7 @@ def settle():
     rest = static_state(corner, preset)
     bench.run("settle", loop_deck(corner, ring_files, preset, stop,
                                   lambda edge: quarter if edge >= PHASE_STEP_EDGE else 0.0,
-                                  top_conditions(rest, False)), minutes=150)
+                                  top_conditions(rest, False), step=SETTLE_STEP), minutes=150)
     minutes = (clock.time() - started) / 60
     settled = figures(bench.folder() / "loop.txt", corner, SETTLE_MEASURED)
     state = end_state(bench.folder() / "loop.txt", corner)

@@ -10,12 +10,8 @@ import numpy as np
 import grevo_bench as bench
 import loop
 
-RATIO = 32
-REF_PERIOD = 10e-9
-REF_RISE = 2.5e-9
-TARGET_HZ = RATIO / REF_PERIOD
-BANDS = 8
-START_OFFSET_LSB = 16
+from loop import BANDS, RATIO, REF_PERIOD, REF_RISE, START_OFFSET_LSB, TARGET_HZ
+
 # The DAC's reference drifts for about 200 ns after the supply ramp. The ring runs free at
 # the preset pins while the controller is disabled, so the bench probes the lock point
 # after that drift, then presets the controller and enables it.

@@ -143,14 +143,7 @@ vdda vdda 0 pwl({supply(slots, not use_dac)})
 {bias}
 
 * select held high until the bias has settled, which starts the ring from a known state
-vselp aselp vdda pwl(0 0 {RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.05:g}n -0.3)
-vseln aseln vdda pwl(0 -0.3 {RELEASE * 1e9:g}n -0.3 {RELEASE * 1e9 + 0.05:g}n 0)
-rselp aselp selp 100
-rseln aseln seln 100
-vrp arp vdda 0
-vrn arn vdda -0.3
-rrp arp rp 100
-rrn arn rn 100
+{held_select(RELEASE)}
 
 * ring, each tap loaded with a CML input like its consumer's
 xring selp seln rp rn t1p t1n t2p t2n t3p t3n t4p t4n idac iref bh0 bh1 bh2 vbn vdda 0 ring
@@ -163,6 +156,20 @@ linearize v(t2p) v(t2n) v(xring.s2p) v(xring.s2n)
 wrdata ring.txt v(t2p) v(t2n) v(xring.s2p) v(xring.s2n)
 .endc
 """
+
+
+def held_select(release):
+    """SEL on the reference input until release, the reference input held high, each behind
+    100 ohm."""
+    release_ns = release * 1e9
+    return f"""vselp aselp vdda pwl(0 0 {release_ns:g}n 0 {release_ns + 0.05:g}n -0.3)
+vseln aseln vdda pwl(0 -0.3 {release_ns:g}n -0.3 {release_ns + 0.05:g}n 0)
+rselp aselp selp 100
+rseln aseln seln 100
+vrp arp vdda 0
+vrn arn vdda -0.3
+rrp arp rp 100
+rrn arn rn 100"""
 
 
 def window(time, *signals, start, stop):

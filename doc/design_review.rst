@@ -291,9 +291,10 @@ in ``signoff/pending`` under the key named.
      - The NaN starts in the detector's master latch (xqm3), whose regeneration time
        constant of about 3 ps makes trap integration unstable at steps near 6 ps; the line
        driver is only the first device to read it. Started from the bias at rest, both loop
-       runs still stopped under trap three periods after the release with a 5 ps and a
-       2.5 ps step, and ran through under Gear, so the loop decks run under Gear with a
-       5 ps step. Every bench at every corner with two stop times is not run yet
+       runs still stopped at a REF falling edge three periods after the release, under trap
+       with a 5 ps and a 2.5 ps step and under Gear at one code of four; with a 1 nS shunt
+       on every node under Gear the same deck ran through, so the loop decks run that way
+       with a 5 ps step. Every bench at every corner with two stop times is not run yet
        (``l15_two_stop_times``).
 
 Findings of the plan's revision

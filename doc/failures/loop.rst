@@ -94,20 +94,26 @@ DAC with the replica bias, with or without guesses for a few nodes, and a start 
 from settled values of the bias nodes stops at the first time point in the DAC's npn13G2,
 whose internal nodes start at zero. The two-run bench therefore powers the analog top up once
 with the behavioural ring stopped, REF low and the controller's pins at the preset. Nothing
-switches fast in that run, so it takes 1 ns steps and about 20 seconds for 800 ns. Every node
+switches fast in that run, so it takes 800 ns in about two minutes. Every node
 of its end state is then given as an initial condition without ``uic``, which ngspice holds
 while it solves the operating point, and the operating point converges. The power-up first
 stopped on a vanishing time step in the Q line driver, whose input sat balanced at its
 high-gain point under steps of 1 ns. It now stops the behavioural stages away from balance
-and runs under Gear.
+and runs under Gear. At one code of four it still stopped on NaN in the same device at
+74 ns under steps of 1 ns, and it passed with steps of at most 0.1 ns, which it now takes.
 
 Trap integration stops three periods after the release
 ------------------------------------------------------
 
 With the loop started from that state, both runs stopped under trap on a vanishing time step
 reported in the replica bias's cascode at 27.5 ns, the third REF falling edge and about 5 ns
-after the ring's release, with a 5 ps and with a 2.5 ps maximum step. The same deck under
-Gear ran through. The loop decks run under Gear.
+after the ring's release, with a 5 ps and with a 2.5 ps maximum step. Under Gear the deck ran
+through at codes 452 and 456 and stopped at the same edge at code 448. A REF duty cycle of
+40% moved the stop to the falling edge at 26.5 ns, so it follows that edge, where the DAC's
+latches open and its stacked switches and the lv logic's pass gates leave nodes without a DC
+path. With Gear and a 1 nS shunt from every node to ground (``rshunt=1e9``, under 1e-5 of
+any bias current) the run at code 448 passed the edge, as it did under backward Euler. The
+loop decks run under Gear with the shunt.
 
 A band decode with a step
 -------------------------

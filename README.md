@@ -38,26 +38,41 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | SEL landing cycle, N = 24 and 32 (F9) | 24 and 32 | 24, 32 | no figure | 24, 32 | retimer |
 | Longest gap with REF held low (F5) | under 2 ns | 1.02 | no figure | 0.85 | retimer |
 | Detector offset, 20 samples | at most 3 ps | 2.87 in 19 samples, one sample stopped | | | bbpd |
-| Closed loop: lock error, jitter, power, duty | 20 ps, 10 ps, 60 mW | see below | not run | not run | loop, outside CI |
+| Closed loop: lock error, jitter, power, duty | 20 ps, 10 ps, 60 mW | see below | no band reaches 3.2 GHz | not run | loop, outside CI |
 
 The ring bench still biases the ring from bench sources that hold the tail DAC's contract, so its range rows are not yet taken on the DAC-biased ring. The retimer bench found no reference placement within T/8 of the ring edge at slow, and the DAC, quadrature and power-up benches stopped without figures. Those rows are open, with their reasons, in `signoff/pending`. The whole CI run took about 31 minutes on 8 cores, of which the specification check took 1769 s.
 
 ### Closed loop on transistors
 
-The whole transistor loop runs outside CI, because one corner takes 80 to 145 minutes of one thread (960 ns of transient at 5 to 9 s of CPU a nanosecond, depending on the machine's load), over the 30 minutes a corner for which the specification lets the two-run form serve. `make loop` runs it at typical from `benches/long.toml`. Its rows (lock_typical, lock_corners, power, deterministic_jitter) stand in `signoff/pending` until the two-run loop bench is built.
+The whole transistor loop takes 80 to 145 minutes of one thread a corner (960 ns of transient at 5 to 9 s of CPU a nanosecond), so the loop bench takes the specification's two-run form (`benches/loop.py`). `make settle CORNER=typical` fits the behavioural ring at the corner and runs the settling run, and records its end state in `benches/loop_start.toml`. The loop bench then runs ten reference periods on transistors from that state. That bench is not yet in the sign-off configuration, because no settling run is recorded yet, so its rows (lock_typical, lock_corners, power, deterministic_jitter) stand in `signoff/pending`.
 
-The run starts from a 10 ns supply ramp with the controller disabled, so the ring runs free at the preset pins on the tail DAC. After 200 ns, once the DAC's reference has settled, the bench steps the pins through every band at mid code and one more code, measures the free-running frequency, and sets the preset 16 LSB above the lock point that it finds. It enables the controller at 340 ns, and the controller holds the ring, aligns it and tracks through the gears to the final one. The figures come from the last 16 reference periods, and the bench refuses them unless SEL opened once a period around the reference edge with INJ_EN high, the outputs gave 32 edges a period, and EARLY reached both logic levels, each time with the sign of the measured error.
+The fit measures the transistor ring, biased by the tail DAC and the replica bias, at every band at mid code and at 24 codes on both sides of its estimated lock code. It then runs the whole transistor loop held in the final gear at two codes 8 apart and takes the code at which the replaced edge has no mean error, because the reference path and the injection move the loop's lock code away from that of the ring alone. The behavioural ring (`benches/ring_behavioural.sp`) keeps the real replica bias, tap buffers and stage loads, takes its rate from the tail current sensed in a copy of the stages' tails, and is scaled to reach 3.2 GHz at that code. The settling run starts 16 LSB above it with a quarter-period step of the reference and runs 60 periods on the behavioural ring with every other block, dividers included, as transistors. The transistor run takes band, code, fraction and gear from it through the controller's preset pins, and its figures come from its last 8 periods. They are refused unless SEL opened once a period around the reference edge with INJ_EN high, the outputs gave 32 edges a period, EARLY reached both logic levels with the sign of the measured error, and the code changed, each time against the error that decided it.
 
-No complete run of this version's loop bench is recorded yet. A shortened run of its deck at typical (the same deck with 10 reference periods after the enable, 440 ns, 52 minutes of one thread beside CI, run by hand at commit e8606ba) showed the start working: the probes read 3.606, 3.267, 2.953, 2.713, 2.518, 2.319, 2.153 and 2.015 GHz for bands 0 to 7 at code 512 and 2.640 GHz for band 4 at code 768, the control lines and `lock_code()` both chose band 1 at code 403, and the preset was 419. After the enable SEL opened once a period about 40 ps ahead of the reference crossing, the outputs gave 32 edges a period, and at code 419 the ring ran 0.35% slow (a 313.6 ps period), so the replaced edge came 16 to 30 ps late with EARLY low, and the coarse gear raised the code by 1 LSB a period. The lock point is therefore about 15 LSB above the estimate, because the fit takes band 4's code slope for every band; the preset still starts about 16 LSB from lock, on the slow side. Runs of its earlier drafts at typical were cut short: one by the bench's own 110-minute time-out at about 600 ns, and in that run the control lines had missed their stops after 200 ns, so the probes were read in the wrong windows and the controller was enabled before its preset was set. Both faults are mended and covered by `tests/test_loop_probe.py`. The first landing's review reran the loop at typical, released after the bias had settled and preset near the lock point, and it locked with the replaced edge within -4.3 to +12.6 ps but with 27 ps of deterministic jitter from the DAC's slow switch gates (the design review's L3 and L14). That review run is not a run of this bench.
+Neither ngspice's operating point nor a start with `uic` works for the analog top, so every run starts from the state that an 800 ns power-up with the behavioural ring stopped reaches, given as initial conditions (see `doc/failures/loop.rst`).
+
+These runs were made on the schematic at typical in this version, by hand or through `make settle`, beside other work:
+
+| Run | Result |
+|---|---|
+| Ring alone on the tail DAC, code 512, bands 0 to 7 | 3.560, 3.240, 2.953, 2.713, 2.534, 2.339, 2.167, 2.030 GHz |
+| Ring alone, band 1, codes 431 and 479 | 3.1859 and 3.2181 GHz, so 3.2 GHz at code 452.0 |
+| Transistor loop held at band 1, code 452, final gear | replaced edge +8.7 to +11.1 ps late over the last 4 periods (mean +9.8 ps), EARLY low from the sixth period on |
+| Transistor loop held at code 456 | replaced edge settling to +4.3 ps: -23.3, 15.6, -2.8, 7.7, 2.3, 5.3, 3.7, 4.6, 4.1, 4.4, 4.3 ps |
+| Ring alone at slow, code 512 | band 0 at 2.793 GHz, so no band reaches 3.2 GHz within its codes |
+
+The two held runs put the loop's zero-error code near 459, 7 LSB above the ring's own. A code that far off leaves the replaced edge about 10 ps late with EARLY stuck, so a transistor run started from a settling run on the ring-only fit would show no correction. At slow the ring on the tail DAC does not reach 3.2 GHz (the design review's L6), so lock_corners cannot be met there until the stage is faster.
+
+The whole loop from the supply ramp stays as `make loop-long` (about two hours). No complete run of it is recorded. A 440 ns run of its deck at typical (52 minutes, by hand at commit e8606ba) showed the probes, the preset and ten periods of the coarse gear with EARLY of the right sign. The first landing's review reran the loop at typical and it locked with the replaced edge within -4.3 to +12.6 ps, with 27 ps of deterministic jitter from the DAC's slow switch gates (L3 and L14). That review run is not a run of these benches.
 
 ## Getting started
 
 You need the machine's design tools on the PATH: ngspice 45 with the kit's OSDI models, Icarus Verilog, Python 3, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` judges the project's benches against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
-Run the typical closed loop on transistors and print its figures (about two hours, with its progress every 50 ns of simulated time):
+Run the loop's settling run at a corner, which rewrites that corner's entry of `benches/loop_start.toml` (over an hour), and then the ten transistor periods from it (about half an hour):
 
 ```
-make loop
+make settle CORNER=typical
+make loop CORNER=typical
 ```
 
 Run the unit tests of the measurements and the logic:
