@@ -113,7 +113,9 @@ through at codes 452 and 456 and stopped at the same edge at code 448. A REF dut
 latches open and its stacked switches and the lv logic's pass gates leave nodes without a DC
 path. With Gear and a 1 nS shunt from every node to ground (``rshunt=1e9``, under 1e-5 of
 any bias current) the run at code 448 passed the edge, as it did under backward Euler. The
-loop decks run under Gear with the shunt.
+loop decks run under Gear with the shunt. The shunt also moved the loop's zero-error code at
+typical from about 459 to 452.6, next to the ring's own 452.0, so without it a node with no DC
+path had shifted the replaced edge by about 9 ps. Which node that is has not been found.
 
 A band decode with a step
 -------------------------

@@ -56,11 +56,15 @@ These runs were made on the schematic at typical in this version, by hand or thr
 |---|---|
 | Ring alone on the tail DAC, code 512, bands 0 to 7 | 3.560, 3.240, 2.953, 2.713, 2.534, 2.339, 2.167, 2.030 GHz |
 | Ring alone, band 1, codes 431 and 479 | 3.1859 and 3.2181 GHz, so 3.2 GHz at code 452.0 |
-| Transistor loop held at band 1, code 452, final gear | replaced edge +8.7 to +11.1 ps late over the last 4 periods (mean +9.8 ps), EARLY low from the sixth period on |
-| Transistor loop held at code 456 | replaced edge settling to +4.3 ps: -23.3, 15.6, -2.8, 7.7, 2.3, 5.3, 3.7, 4.6, 4.1, 4.4, 4.3 ps |
+| Transistor loop held at band 1, code 452, final gear, no node shunt | replaced edge +8.7 to +11.1 ps late over the last 4 periods (mean +9.8 ps), EARLY low from the sixth period on |
+| Transistor loop held at code 456, no node shunt | replaced edge settling to +4.3 ps (last 4 periods 4.6, 4.1, 4.4, 4.3 ps) |
+| Transistor loop held at code 448, with the node shunt (`make settle`) | last 4 periods 7.6, 5.8, 6.7, 6.1 ps |
+| Transistor loop held at code 456, with the node shunt (`make settle`) | last 4 periods -4.7, -4.9, -5.0, -5.0 ps |
+| Transistor loop held at code 459, with the node shunt | last 4 periods -9.2 to -9.5 ps, EARLY high |
+| Fast corner, ring alone, then the loop held at codes 416 and 424 with the shunt (`make settle`) | ring alone reaches 3.2 GHz at band 4, code 419.6; mean errors +14.2 and +4.3 ps, zero error at code 427.5 |
 | Ring alone at slow, code 512 | band 0 at 2.793 GHz, so no band reaches 3.2 GHz within its codes |
 
-The two held runs put the loop's zero-error code near 459, 7 LSB above the ring's own. A code that far off leaves the replaced edge about 10 ps late with EARLY stuck, so a transistor run started from a settling run on the ring-only fit would show no correction. At slow the ring on the tail DAC does not reach 3.2 GHz (the design review's L6), so lock_corners cannot be met there until the stage is faster.
+With the node shunt that the loop decks now take (see `doc/failures/loop.rst`), the held runs at typical put the loop's zero-error code at 452.6, within 0.6 LSB of the ring's own 452.0, and the replaced edge moves by about 1.4 ps a code. Without the shunt the same runs put it near 459, so a node without a DC path moved the edge by about 9 ps. A code 7 LSB off leaves the replaced edge about 10 ps off with EARLY stuck, so a transistor run needs a start within about 1 LSB of its zero-error code to show a correction in ten periods. At the time of this version's CI, `make settle` was running at typical (from code 469) and at fast (from code 444), and no end state was recorded. At slow the ring on the tail DAC does not reach 3.2 GHz (the design review's L6), so lock_corners cannot be met there until the stage is faster.
 
 The whole loop from the supply ramp stays as `make loop-long` (about two hours). No complete run of it is recorded. A 440 ns run of its deck at typical (52 minutes, by hand at commit e8606ba) showed the probes, the preset and ten periods of the coarse gear with EARLY of the right sign. The first landing's review reran the loop at typical and it locked with the replaced edge within -4.3 to +12.6 ps, with 27 ps of deterministic jitter from the DAC's slow switch gates (L3 and L14). That review run is not a run of these benches.
 
