@@ -22,9 +22,6 @@ BANDS = 8
 START_OFFSET_LSB = 16
 GEAR_FINAL = 6
 STEP = 5e-12
-# The settling run's ring is smooth, and its figures are not the sign-off's, so it takes
-# twice the step, which halves its time.
-SETTLE_STEP = 10e-12
 
 # Fit of the transistor ring: every band at mid code, then the chosen band on both sides of
 # its lock code, each from the bias's operating point with the ring released by SEL.
@@ -436,7 +433,7 @@ def top_conditions(state, transistor_ring):
     return "\n".join(lines)
 
 
-def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt", step=STEP):
+def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt"):
     """The analog top around the controller in d_cosim, with the bias started from its settled
     state at the preset and the controller in reset.
 
@@ -461,8 +458,8 @@ def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt"
     drivers = "\n".join(f"rdrive_{pin} d_{pin} {pin} 500" for pin in outputs)
     includes = "\n".join(f'.include "{path}"' for path in ring_files)
     marks = sorted(set(np.arange(50e-9, stop, 50e-9).round(12)))
-    control = [f"tran {step} {stop:.4e} 0 {step}"] if not marks else \
-        [f"stop when time > {marks[0]:.4e}", f"tran {step} {stop:.4e} 0 {step}"]
+    control = [f"tran {STEP} {stop:.4e} 0 {STEP}"] if not marks else \
+        [f"stop when time > {marks[0]:.4e}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
     for index, mark in enumerate(marks):
         # A shell echo reaches the pipe at once, where ngspice's own output waits in its buffer
         control += [f"shell echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "delete all"]
@@ -873,7 +870,7 @@ def settle():
     rest = static_state(corner, preset)
     bench.run("settle", loop_deck(corner, ring_files, preset, stop,
                                   lambda edge: quarter if edge >= PHASE_STEP_EDGE else 0.0,
-                                  top_conditions(rest, False), step=SETTLE_STEP), minutes=150)
+                                  top_conditions(rest, False)), minutes=150)
     minutes = (clock.time() - started) / 60
     settled = figures(bench.folder() / "loop.txt", corner, SETTLE_MEASURED)
     state = end_state(bench.folder() / "loop.txt", corner)

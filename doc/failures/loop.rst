@@ -117,6 +117,14 @@ loop decks run under Gear with the shunt. The shunt also moved the loop's zero-e
 typical from about 459 to 452.6, next to the ring's own 452.0, so without it a node with no DC
 path had shifted the replaced edge by about 9 ps. Which node that is has not been found.
 
+The settling run at twice the step
+----------------------------------
+
+The settling run first took a 10 ps maximum step, to halve its time. It stopped on NaN in the
+Q line driver's self-heating at 372.7 ns at typical and at 232.7 ns at fast, the detector
+latch's fault above (steps over about 6 ps). It takes the 5 ps step of the other runs, so a
+corner's settling run takes about an hour.
+
 A band decode with a step
 -------------------------
 

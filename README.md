@@ -62,9 +62,9 @@ These runs were made on the schematic at typical in this version, by hand or thr
 | Transistor loop held at code 456, with the node shunt (`make settle`) | last 4 periods -4.7, -4.9, -5.0, -5.0 ps |
 | Transistor loop held at code 459, with the node shunt | last 4 periods -9.2 to -9.5 ps, EARLY high |
 | Fast corner, ring alone, then the loop held at codes 416 and 424 with the shunt (`make settle`) | ring alone reaches 3.2 GHz at band 4, code 419.6; mean errors +14.2 and +4.3 ps, zero error at code 427.5 |
-| Ring alone at slow, code 512 | band 0 at 2.793 GHz, so no band reaches 3.2 GHz within its codes |
+| Ring alone at slow, code 512 (`make settle`) | bands 0 to 7 at 2.793, 2.553, 2.347, 2.154, 2.153, 1.947, 1.792, 1.649 GHz, so no band reaches 3.2 GHz within its codes, and bands 3 and 4 run at the same frequency |
 
-With the node shunt that the loop decks now take (see `doc/failures/loop.rst`), the held runs at typical put the loop's zero-error code at 452.6, within 0.6 LSB of the ring's own 452.0, and the replaced edge moves by about 1.4 ps a code. Without the shunt the same runs put it near 459, so a node without a DC path moved the edge by about 9 ps. A code 7 LSB off leaves the replaced edge about 10 ps off with EARLY stuck, so a transistor run needs a start within about 1 LSB of its zero-error code to show a correction in ten periods. At the time of this version's CI, `make settle` was running at typical (from code 469) and at fast (from code 444), and no end state was recorded. At slow the ring on the tail DAC does not reach 3.2 GHz (the design review's L6), so lock_corners cannot be met there until the stage is faster.
+With the node shunt that the loop decks now take (see `doc/failures/loop.rst`), the held runs at typical put the loop's zero-error code at 452.6, within 0.6 LSB of the ring's own 452.0, and the replaced edge moves by about 1.4 ps a code. Without the shunt the same runs put it near 459, so a node without a DC path moved the edge by about 9 ps. A code 7 LSB off leaves the replaced edge about 10 ps off with EARLY stuck, so a transistor run needs a start within about 1 LSB of its zero-error code to show a correction in ten periods. `make settle` with a 10 ps step started its settling runs at typical from code 469 and at fast from code 444, and both stopped on NaN in the Q line driver (at 372.7 and 232.7 ns), so no end state is recorded; the settling run now takes the 5 ps step. At slow the ring on the tail DAC does not reach 3.2 GHz (the design review's L6), so lock_corners cannot be met there until the stage is faster.
 
 The whole loop from the supply ramp stays as `make loop-long` (about two hours). No complete run of it is recorded. A 440 ns run of its deck at typical (52 minutes, by hand at commit e8606ba) showed the probes, the preset and ten periods of the coarse gear with EARLY of the right sign. The first landing's review reran the loop at typical and it locked with the replaced edge within -4.3 to +12.6 ps, with 27 ps of deterministic jitter from the DAC's slow switch gates (L3 and L14). That review run is not a run of these benches.
 
