@@ -110,3 +110,172 @@ retimer
 tail_dac
   CODE (C9 is the MSB) and BAND (B2 is the MSB) are latched together on the falling edge of
   REF, so that every switch of the DAC moves at once.
+
+Controller
+----------
+
+The controller is synthesised logic in the VDDD domain, clocked by REF. Its top is
+``grevo_logic`` in ``rtl/grevo_logic.sv``, and each of its parts is one module a file in
+``rtl/``: the start-up sequencer (``grevo_sequencer``), the test-edge search
+(``grevo_search``), the tracking integrator (``grevo_track``), the lock detector
+(``grevo_lock``), the reference monitor (``grevo_monitor``), the register block
+(``grevo_registers``) and the synchronisers (``grevo_sync``, ``grevo_reset_sync``). The
+shorter ``grevo_controller``, which starts tracking from a preset, is what the loop bench runs
+in d_cosim. It shares ``grevo_track`` with the top.
+
+====================================  ====  ================================================
+Port                                  Dir   Description
+====================================  ====  ================================================
+ref_clk (REF)                         in    Clock of everything but the reference monitor
+rst_n (RST_N)                         in    Asserted asynchronously, released on the second
+                                            REF edge
+en (EN)                               in    Enable, through a two-flop synchroniser on REF
+tc (TC)                               in    Clock of the reference monitor
+early, win[1:0] (EARLY, WIN)          in    Taken on the REF edge after the one they
+                                            describe, with no synchroniser
+addr, wdata, we, rdata                bus   Register block, synchronous to REF, read
+                                            without a wait state
+code[9:0], band[2:0], ratio[1:0]      out   To the tail DAC and div678
+hold, div_rst, inj_en                 out   To the retimer and the dividers
+lock, lol, ref_lost                   out   Lock, sticky loss of lock, loss of reference
+====================================  ====  ================================================
+
+Start-up
+~~~~~~~~
+
+While EN is low the controller drives the preset code and band, and HOLD, DIV_RST and INJ_EN
+stay low. After EN rises it waits 100 REF periods (1 us) for the bias, then starts in one of
+three ways set in CONTROL: a search (the default), the stored result of the ratio, or the
+preset code, fraction, gear and band. A write to CONTROL with RESTART set starts again in the
+same way without the bias wait, so you change the ratio by writing RATIO with RESTART. RATIO
+is latched at each start.
+
+Each test-edge comparison takes three REF periods. The trial band and code go out with HOLD
+and DIV_RST for one period, both are released on the next REF edge, and the ring runs free
+with injection off until the edge after that, where the detector and window flags are taken.
+The controller reads them on the following edge, which also starts the next comparison. The
+N-th cycle counts as fast for WIN = 10, or for WIN = 11 with EARLY high. WIN = 01 and the
+unused 00 count as slow.
+
+The band search holds the code at 768 and decides the band bits from the MSB, keeping a bit
+while the ring is still fast. Band 0 is the fastest, so this finds the slowest band that is
+still fast. The code search then decides the 10 code bits from the MSB, keeping a bit while
+the ring is still slow. A code under 32 or over 991 is searched once more in the adjacent band
+(the slower one for a low code, the faster one for a high code). The second result is used
+unless it is at 0 or 1023, then the first unless that is at a rail too, and otherwise the
+controller enters the failure state. A search takes 39 periods, or 69 with the second band.
+The search assumes that the frequency falls with the band number. A band faster than the one
+below it can hide a target that another band reaches.
+
+After the search the controller loads ``grevo_track`` with the code found, a zero fraction and
+the coarse gear, asserts HOLD and DIV_RST for one period, and then sets INJ_EN. The detector
+results of the two REF edges after the release are skipped, and tracking starts on the third.
+The search result is stored for the ratio in use, and the code is stored again when LOCK
+rises. In the behavioural testbench LOCK rises about 2.1 us after EN, of which 1 us is the
+bias wait.
+
+Lock and its loss
+~~~~~~~~~~~~~~~~~
+
+LOCK is set at the end of a window of 32 periods in the final gear in which EARLY changed sign
+at least 8 times, the code stayed within 2 LSB of its value at the start of the window, and
+WIN was 11 in every period. Windows follow one another. A climb out of the final gear starts a
+new window and keeps LOCK. The events below clear LOCK and set LOL. LOL stays set until you
+write a one to it in STATUS.
+
+=============================  ==============================  ==============================
+Event                          Seen                            Action
+=============================  ==============================  ==============================
+WIN other than 11 in tracking  On the next REF edge            That decision is integrated,
+                                                               then one hold and release and
+                                                               tracking from the code reached
+                                                               in the coarse gear
+Code at 0 or 1023 in tracking  On the next REF edge            New search
+REF missing                    On the 4th TC edge after the    INJ_EN and LOCK fall at once,
+                               last REF edge                   REF_LOST rises, the code is
+                                                               held, and the ring runs free
+REF back after a loss          On the first REF edge           REF_LOST falls. After two REF
+                                                               edges the controller realigns
+                                                               and tracks from the held code
+                                                               in the coarse gear, or starts
+                                                               a lost search again
+No band reaches the target     At the end of the search        Failure state, with the code
+                                                               at the rail, injection off and
+                                                               FAIL set in STATUS
+=============================  ==============================  ==============================
+
+The monitor counts TC edges in two shift registers of four stages. REF high clears one and REF
+low the other, so a reference stopped at either level leaves one of them counting, and
+REF_LOST is high while either is full. A running reference clears each register every half
+period, so a register fills only if TC runs at more than six times the reference. At the top
+of the ring's range (5.5 GHz at fast and N = 24) TC runs at 2.3 times the reference. LOCK's asynchronous clear and the gate on INJ_EN come from REF_LOST through
+a reset synchroniser on REF, so they act at once and are released on the second REF edge.
+
+Note that a reference that stops while DIV_RST is high holds the dividers, so TC stops and
+REF_LOST cannot rise. The retimer ends HOLD after about 20 ns and the ring runs free at the
+held code with INJ_EN low, but LOL and REF_LOST stay low until the reference returns.
+
+States
+~~~~~~
+
+=====  ======  ============================================  ==========================
+Value  State   Controller                                    HOLD, DIV_RST, INJ_EN
+=====  ======  ============================================  ==========================
+0      IDLE    EN low, preset on CODE and BAND               low
+1      BIAS    100 REF periods after EN                      low
+2      SEARCH  Band and code search                          HOLD and DIV_RST in the
+                                                             first period of each
+                                                             comparison
+3      ALIGN   One period of hold                            HOLD and DIV_RST high
+4      SETTLE  Two periods whose detector results are        INJ_EN high
+               skipped
+5      TRACK   Integrator running, lock detector active      INJ_EN high
+6      LOST    Reference missing, code held                  low
+7      FAIL    No band reaches the target                    low
+=====  ======  ============================================  ==========================
+
+Registers
+~~~~~~~~~
+
+Writes take effect on the REF edge that samples WE. Control and preset fields are read at the
+next start. Addresses that are not listed read 0.
+
+=======  ===============  ======  ===========  ===================================================
+Address  Register         Access  Reset        Fields
+=======  ===============  ======  ===========  ===================================================
+0x0      CONTROL          rw      0x0002       RATIO [1:0] (00, 01, 10 for N = 24, 28, 32, and 11
+                                               is written as 10), STORED [2] starts from the
+                                               stored result when it is valid, PRESET [3] starts
+                                               from the preset and wins over STORED, RESTART
+                                               [4] starts again and reads 0
+0x1      RUN_LENGTH       rw      16           Equal decisions that climb one gear [4:0], 0 turns
+                                               climbing off
+0x2      PRESET_CODE      rw      0x1200       Code [9:0], band [12:10]
+0x3      PRESET_FRACTION  rw      0x0000       Fraction [5:0], gear [10:8] (7 loads the final
+                                               gear)
+0x4      STATUS           r, w1c  0x0000       LOCK [0], LOL [1], REF_LOST [2], FAIL [3], state
+                                               [7:4], gear [10:8]. Writing ones clears LOL and
+                                               FAIL, and a new event on the same edge wins
+0x5      CODE             r                    Code [9:0] and band [12:10] on the pins
+0x6      FRACTION         r                    Fraction [5:0] of the integrator
+0x8      CALIBRATION0     rw      0x0000       Result for N = 24: code [9:0], band [12:10],
+                                               valid [15]
+0x9      CALIBRATION1     rw      0x0000       Result for N = 28, as CALIBRATION0
+0xA      CALIBRATION2     rw      0x0000       Result for N = 32, as CALIBRATION0
+=======  ===============  ======  ===========  ===================================================
+
+Verification
+~~~~~~~~~~~~
+
+``tests/run_rtl.sh`` runs every testbench in Icarus. ``test_search`` sweeps 320 targets over
+each of four band tables (even steps, a 3% overlap, a gap, two equal bands) and checks that
+each reachable target ends on the code just below its crossing and that every other ends in
+the failure state. ``test_lock`` and ``test_monitor`` check the lock rules and the monitor's
+count at TC periods from 4.4 to 25 ns. ``test_logic`` runs the top around a behavioural ring,
+divider and detector inside the testbench: a search and lock at each ratio, a start from the
+stored result, a target at a band boundary, targets above and below every band, a rail in
+tracking, WIN leaving the window, a drift of 1%/us and a step of 2%, REF stopped low and high
+for 1 us in tracking and during a search, reset during the search and during tracking, and EN
+low. It fails on any unknown output. The top synthesises in Yosys with no latch. It has not
+been through the OpenROAD flow, and the real-number models of the ring, detector and divider
+are not built yet.

@@ -66,7 +66,9 @@ window EARLY high lowers the code. WIN = 01 raises it and WIN = 10 lowers it. Th
 saturates at 0 and 1023.
 
 The band and code search, the lock detector, the reference monitor and the register block
-are not built yet.
+are built (see the controller section of the block guide) and checked by their own RTL
+testbenches against a behavioural ring inside the testbench. They are not yet run around
+the real-number model, which is not built.
 
 Changes from the published technique
 ------------------------------------

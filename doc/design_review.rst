@@ -128,8 +128,11 @@ Cases of the second review
      - serious
      - Search bands at about three-quarter code, keeping the slowest band that is still fast,
        and try the adjacent band when the code search ends near a rail.
-     - Not built yet: comes with the band search of the controller's remaining modules, and
-       stands in the pending list.
+     - Search test (``tests/test_search.sv``) and the controller's top test
+       (``tests/test_logic.sv``): a target at a band boundary retries the adjacent band and
+       locks within 1 LSB of the behavioural ring's code. The search assumes that the
+       frequency falls with the band number, so a corner where two bands swap can end a
+       reachable target in the failure state.
    * - C2
      - HOLD's release passes CMOS logic and a level shifter while REF passes the reference
        buffer, and no budget ties the two. A release 100 ps outside the window shifts every
@@ -144,8 +147,10 @@ Cases of the second review
        output stops for good and the monitor, on TC, cannot see it.
      - serious
      - A second RC time limit of about 20 ns ends HOLD without a REF edge.
-     - The retimer carries the 20 ns limit, but no bench exercises it yet. The test comes
-       with the reference monitor and stands in the pending list.
+     - The retimer carries the 20 ns limit, but no analog bench exercises it yet. In the
+       controller's top test a REF that stops while DIV_RST is high keeps TC stopped, so
+       REF_LOST and LOL rise only after REF returns. The case stays in that test as a listed
+       miss and in the pending list.
    * - C4
      - The gears move the code by at most 11.9 LSB, so a run that starts 16 LSB from lock ends
        3.5 to 3.9 LSB away with EARLY never changing sign, and the lock and jitter rows can
@@ -161,7 +166,9 @@ Cases of the second review
      - serious
      - During tracking, clear LOCK, set LOL and realign when WIN leaves the window, and search
        again at a code rail.
-     - Not built yet: comes with the lock detector, and stands in the pending list.
+     - Lock detector test (``tests/test_lock.sv``) and the controller's top test: WIN
+       leaving the window clears LOCK, sets LOL and realigns, and a code at a rail starts a
+       new search.
 
 Findings of the first landing's review
 --------------------------------------

@@ -28,6 +28,10 @@ run() {
 
 run test_controller "$root/tests/test_controller.sv" "$root"/rtl/*.sv
 run test_cosim "$root/tests/test_cosim.sv" "$root/benches/grevo_cosim.sv" "$root"/rtl/*.sv
+run test_search "$root/tests/test_search.sv" "$root"/rtl/*.sv
+run test_lock "$root/tests/test_lock.sv" "$root"/rtl/*.sv
+run test_monitor "$root/tests/test_monitor.sv" "$root"/rtl/*.sv
+run test_logic "$root/tests/test_logic.sv" "$root"/rtl/*.sv
 
 if [[ $status -ne 0 ]]; then
     echo "run_rtl: FAIL"

@@ -95,8 +95,8 @@ xana top
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_control_lines_agree_with_lock_code(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is missing, so the control-line probe cannot run"
     deck = tmp_path / "probe.sp"
     deck.write_text(probe_deck(BANDS_HZ, PROBE_HZ))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,

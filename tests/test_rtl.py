@@ -5,13 +5,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 TESTS = Path(__file__).resolve().parent
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 def test_controller_rtl(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is missing, so the controller tests cannot run"
     result = subprocess.run(
         [str(TESTS / "run_rtl.sh")],
         env={**os.environ, "RTL_BUILD_DIR": str(tmp_path)},
@@ -22,5 +20,5 @@ def test_controller_rtl(tmp_path):
     print(result.stdout)
     print(result.stderr)
     assert result.returncode == 0
-    for bench in ("test_controller", "test_cosim"):
+    for bench in ("test_controller", "test_cosim", "test_search", "test_lock", "test_monitor", "test_logic"):
         assert f"{bench}: " in result.stdout

@@ -1,0 +1,24 @@
+// Two-flop synchroniser
+
+module grevo_sync #(
+    parameter int WIDTH = 1
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] data,
+    output logic [WIDTH-1:0] synced
+);
+
+    logic [WIDTH-1:0] first;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first  <= '0;
+            synced <= '0;
+        end else begin
+            first  <= data;
+            synced <= first;
+        end
+    end
+
+endmodule
