@@ -25,3 +25,16 @@ Parameter expressions pasted without brackets
 
 A ``{a-b}`` inside a B-source expression is pasted in as text, so ``v(x)-{a-b}`` became
 ``v(x)-a-b`` and WIN came out wrong in an early behavioural run. The deck writes ``(a-b)``.
+
+Lock flag never set at typical on the model
+-------------------------------------------
+
+In the model bench at typical the loop settles in the final gear at code 454, but LOCK never
+rises. A code change reaches the ring about 2.7 periods after the edge that decided it (one
+period for the decision, the DAC's latch while REF is low, and the replica bias's code-step
+pole of 2.63 ns), so the final-gear dither repeats every 10 periods and EARLY changes sign 6
+times in 32, where the lock detector asks for 8. At fast the pole is 2.07 ns, the dither
+repeats every 8 periods and the loop locks in 2.375 us. With the pole at the design review's
+limit of 2 ns, or with 0.5 ps rms of random error at the detector, the same typical run locks
+in 2.39 us. The fix is the faster replica loop that the code-step row asks for; until it is
+built the logic bench and the lock-time row stand open.
