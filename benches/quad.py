@@ -1,230 +1,394 @@
-"""Quadrature error of the I and Q line drivers"""
+# Quadrature testbench
 
-import argparse
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from grevo_bench import ROOT, BenchError, corner, folder, main, report, run
+import grevo_bench as bench
+import loop
+import measure
+import ring
 
-PERIOD = 312.5e-12
+TARGET_HZ = loop.TARGET_HZ
+BANDS = loop.BANDS
+MID_CODE = loop.MID_CODE
 LOAD = "50f"
-SETTLE_STAND_IN = 1.0e-9
-LATCH = 3.0e-9
-RELEASE = 4.0e-9
-SETTLE_RING = 8.0e-9
+
+# Power-up with the ring held on its reference input. The bias counts as settled when VTAIL
+# and VP move less than DRIFT_V between the last two windows of SETTLED. In some mismatch
+# samples VP still settles with a time constant of about 35 ns at 400 ns.
+POWER_UP = 500e-9
+SETTLED = 50e-9
+DRIFT_V = 50e-6
+BIAS_NODES = ("xring.vtail", "xring.vp")
+
+# Frequency runs: the ring released at RELEASE and timed over FREQUENCY_WINDOW from
+# FREQUENCY_SKIP after the release, two periods of the slowest band. The code is moved until
+# a frequency run lies within half the tolerance of the target, because the warmed-up ring
+# runs about 0.1% faster than the one just released.
+RELEASE = 0.2e-9
+FREQUENCY_SKIP = 0.8e-9
+FREQUENCY_WINDOW = 1.5e-9
+FREQUENCY_STEP = 5e-12
+FREQUENCY_TOLERANCE = 0.01
+TRIES = 3
+
+# A held ring leaves one device of every pair hot and the other cold. Once the ring runs, the
+# pairs' temperatures settle with a time constant of about 11 ns and move the spacings by up
+# to 2 ps at typical, so the ring first runs WARM_UP at a coarse step, and the measured run
+# starts from the end of it.
+WARM_UP = 35e-9
+WARM_UP_STEP = 10e-12
+
+# Measured run: CYCLES whole cycles from SKIP, at a step that gave the spacings of a 1 ps
+# step within 0.002 ps at typical
+SKIP = 0.5e-9
 CYCLES = 8
-FREQUENCY_TOLERANCE = 0.05
+STEP = 2e-12
 
-# Code and band, mid-range until the ring bench gives the 3.2 GHz setting
-CODE = 512
-BAND = 4
+OUTPUTS = ["v(ckip)", "v(ckin)", "v(ckqp)", "v(ckqn)"]
 
 
-def stand_in_deck():
-    """Four pulse phases at CML levels drive the stage 1 and stage 3 tap buffers."""
-    half = PERIOD / 2
-    lines = [
-        "* supplies",
-        "Vdda vdda 0 {vdd}",
-        "",
-        "* Bias VBN with four diode units so that its own mismatch stays small beside the drivers'.",
-        "Ibias vdda vbn 200u",
-        "XMbias vbn vbn 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        "",
-        "* four phases through 75 ohm, 25 ps edges",
-    ]
-    for name, phase in (("s1p", 0), ("s3p", 1), ("s1n", 2), ("s3n", 3)):
-        delay = 100e-12 + phase * PERIOD / 4
-        lines.append(f"V{name} src_{name} 0 pulse({{vdd-0.3}} {{vdd}} {delay:.4e} 25p 25p {half - 25e-12:.4e} "
-                     f"{PERIOD:.4e})")
-        lines.append(f"R{name} src_{name} {name} 75")
-    lines += [
-        "",
-        "* taps of stages 1 and 3",
-        "XT1 s1p s1n t1p t1n vbn vdda 0 tap_buffer",
-        "XT3 s3p s3n t3p t3n vbn vdda 0 tap_buffer",
-    ]
-    return "\n".join(lines), SETTLE_STAND_IN, ""
+# Quadrature measurement
+
+def phase_spacings(i_rise, q_rise, i_fall, q_fall):
+    """Deviation from a quarter period of the four consecutive phase spacings of each whole cycle.
+
+    A cycle runs from one I rising crossing to the next and must hold exactly one Q rising,
+    one I falling and one Q falling crossing, in that order. The columns are CKI_P to CKQ_P,
+    CKQ_P to CKI_N, CKI_N to CKQ_N and CKQ_N to the next CKI_P, each less a quarter of that
+    cycle's own period, so a late Q edge reads positive in the first column.
+    """
+    i_rise, q_rise, i_fall, q_fall = [np.asarray(times, dtype=float) for times in (i_rise, q_rise, i_fall, q_fall)]
+    for times in (i_rise, q_rise, i_fall, q_fall):
+        if times.ndim != 1 or not np.all(np.isfinite(times)):
+            raise bench.BenchError("edge times must be a finite vector")
+    if i_rise.size < 2 or not np.all(np.diff(i_rise) > 0):
+        raise bench.BenchError("fewer than two increasing I rising crossings, so no whole cycle")
+
+    # Find the three inner edges of each cycle
+    rows = []
+    for start, end in zip(i_rise[:-1], i_rise[1:]):
+        inner = []
+        for name, found in (("Q rising", q_rise), ("I falling", i_fall), ("Q falling", q_fall)):
+            inside = found[(found > start) & (found < end)]
+            if inside.size != 1:
+                raise bench.BenchError(f"{inside.size} {name} crossings in the cycle from {start * 1e9:.4f} ns")
+            inner.append(inside[0])
+        marks = np.array([start, *inner, end])
+        if not np.all(np.diff(marks) > 0):
+            raise bench.BenchError(f"the phases are out of order in the cycle from {start * 1e9:.4f} ns")
+        rows.append(np.diff(marks) - (end - start) / 4)
+    return np.array(rows)
 
 
-def ring_deck():
-    """The ring free-running near 3.2 GHz with injection off, started from a power-up ramp."""
-    lines = [
-        f'.include "{ROOT / "cells" / "ring.sp"}"',
-        "",
-        "* supplies ramp up from zero",
-        "Vdda vdda 0 pwl(0 0 1n {vdd})",
-        "Vddd vddd 0 pwl(0 0 1n {vddd})",
-        "",
-        "* code and band through 1 k, latched on the falling edge of REF",
-        f"Vref src_ref 0 pwl(0 0 {LATCH - 1e-9:.4e} 0 {LATCH - 0.95e-9:.4e} {{vddd}} {LATCH - 0.05e-9:.4e} {{vddd}} "
-        f"{LATCH:.4e} 0)",
-        "Rref src_ref ref 1k",
-    ]
-    bits = [(f"c{index}", CODE >> index & 1) for index in range(10)]
-    bits += [(f"b{index}", BAND >> index & 1) for index in range(3)]
-    for name, value in bits:
-        lines.append(f"V{name} src_{name} 0 pwl(0 0 1n {{{value}*vddd}})")
-        lines.append(f"R{name} src_{name} {name} 1k")
-    codes = " ".join(f"c{index}" for index in range(10))
-    lines += [
-        f"XDAC ref {codes} b0 b1 b2 idac iref vbn bh0 bh1 bh2 vdda vddd 0 tail_dac",
-        "",
-        "* Hold SEL high to stop the ring, then release it so that it starts at full swing. Injection",
-        "* stays off from then on, with the reference input parked at a static CML level.",
-        f"Vselp src_selp vdda pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} -0.3)",
-        f"Vseln src_seln vdda pwl(0 -0.3 {RELEASE:.4e} -0.3 {RELEASE + 50e-12:.4e} 0)",
-        "Rselp src_selp selp 100",
-        "Rseln src_seln seln 100",
-        "Vrp src_rp vdda 0",
-        "Vrn src_rn vdda -0.3",
-        "Rrp src_rp rp 100",
-        "Rrn src_rn rn 100",
-        "XRING selp seln rp rn t1p t1n t2p t2n t3p t3n t4p t4n idac iref bh0 bh1 bh2 vbn vdda 0 ring",
-        "",
-        "* stage 2 and 4 taps carry a driver's load too",
-        "XL2 t2p t2n l2p l2n vbn vdda 0 line_driver",
-        "XL4 t4p t4n l4p l4n vbn vdda 0 line_driver",
-        f"CL2P l2p 0 {LOAD}",
-        f"CL2N l2n 0 {LOAD}",
-        f"CL4P l4p 0 {LOAD}",
-        f"CL4N l4n 0 {LOAD}",
-    ]
-    return "\n".join(lines), SETTLE_RING, "uic"
+def quadrature_error(deviations):
+    """Largest magnitude of the phase spacing deviations."""
+    deviations = np.asarray(deviations, dtype=float)
+    if deviations.ndim != 2 or deviations.shape[1] != 4 or deviations.shape[0] == 0:
+        raise bench.BenchError("expected one row of four spacings a cycle")
+    if not np.all(np.isfinite(deviations)):
+        raise bench.BenchError("a spacing is NaN or infinite")
+    return float(np.max(np.abs(deviations)))
 
 
-def drivers(source, settle, start):
-    """The two drivers on the taps, their loads, and the transient that saves the outputs."""
-    stop = settle + (CYCLES + 2) * PERIOD
-    return f"""{source}
+def output_edges(waves, start):
+    """Rising and falling differential crossings of the I and Q outputs after start."""
+    time = waves["time"]
+    found = {}
+    for name, positive, negative in (("i", "v(ckip)", "v(ckin)"), ("q", "v(ckqp)", "v(ckqn)")):
+        for direction in ("rise", "fall"):
+            try:
+                edges = measure.crossings(time, waves[positive], waves[negative], direction)
+            except bench.BenchError as error:
+                raise bench.BenchError(f"{name.upper()} output: {error}") from error
+            found[f"{name}_{direction}"] = edges[edges >= start]
+    return found
 
-* I and Q drivers, 50 fF a side
-XDRVI t1p t1n ip in vbn vdda 0 line_driver
-XDRVQ t3p t3n qp qn vbn vdda 0 line_driver
-CIP ip 0 {LOAD}
-CIN in 0 {LOAD}
-CQP qp 0 {LOAD}
-CQN qn 0 {LOAD}
 
-.tran 1p {stop:.4e} 0 2p {start}
+def quadrature_figures(waves, start, cycles):
+    """iq_error_ps and the frequency over the first `cycles` whole I cycles after start."""
+    edges = output_edges(waves, start)
+    i_rise = edges["i_rise"][:cycles + 1]
+    if i_rise.size < cycles + 1:
+        raise bench.BenchError(f"{max(i_rise.size - 1, 0)} whole output cycles after {start * 1e9:.3f} ns, "
+                               f"where {cycles} are needed")
+    deviations = phase_spacings(i_rise, edges["q_rise"], edges["i_fall"], edges["q_fall"])
+    time = waves["time"]
+    inside = (time >= i_rise[0]) & (time <= i_rise[-1])
+    swing = min(np.ptp(waves[name][inside]) for name in OUTPUTS)
+    return {
+        "iq_error_ps": quadrature_error(deviations) * 1e12,
+        "freq_ghz": measure.frequency(i_rise) / 1e9,
+        "swing_mv": swing * 1e3,
+    }, deviations
+
+
+# Decks
+
+def deck(corner, band, code, release, analysis, ramp=False):
+    """The DAC-biased ring with its taps and the I and Q line drivers, the supplies ramped
+    from zero or not.
+
+    Every deck has the same devices in the same order, so that the kit draws the same
+    mismatch in each run of one sample.
+    """
+    vddd = corner["vddd"]
+    supplies = ("pwl(0 0 10n {vdd})", "pwl(0 0 10n {vddd})") if ramp else ("{vdd}", "{vddd}")
+    lines = []
+    for bit, value in enumerate(loop.bits(code, 10)):
+        lines += [f"vc{bit} ac{bit} 0 {value * vddd}", f"rc{bit} ac{bit} c{bit} 1k"]
+    for bit, value in enumerate(loop.bits(band, 3)):
+        lines += [f"vb{bit} ab{bit} 0 {value * vddd}", f"rb{bit} ab{bit} b{bit} 1k"]
+    codes = " ".join(f"c{bit}" for bit in range(10))
+    return f"""
+.include "{bench.ROOT / 'cells' / 'ring.sp'}"
+
+vdda vdda 0 {supplies[0]}
+vddd vddd 0 {supplies[1]}
+
+* REF low, so the DAC's latches pass the code and band
+vref ref 0 0
+{chr(10).join(lines)}
+xdac ref {codes} b0 b1 b2 idac iref vbn bh0 bh1 bh2 vdda vddd 0 tail_dac
+
+* ring held on its reference input until the release
+{select(release)}
+xring selp seln rp rn t1p t1n t2p t2n t3p t3n t4p t4n idac iref bh0 bh1 bh2 vbn vdda 0 ring
+
+* I and Q drivers on stages 1 and 3, and a driver's load on stages 2 and 4
+xdrvi t1p t1n ckip ckin vbn vdda 0 line_driver
+xdrvq t3p t3n ckqp ckqn vbn vdda 0 line_driver
+xload2 t2p t2n l2p l2n vbn vdda 0 line_driver
+xload4 t4p t4n l4p l4n vbn vdda 0 line_driver
+cip ckip 0 {LOAD}
+cin ckin 0 {LOAD}
+cqp ckqp 0 {LOAD}
+cqn ckqn 0 {LOAD}
+cl2p l2p 0 {LOAD}
+cl2n l2n 0 {LOAD}
+cl4p l4p 0 {LOAD}
+cl4n l4n 0 {LOAD}
+
+* top-level wire load, as in the analog top
+xcw1 idac 0 cparasitic c=10f
+xcw2 iref 0 cparasitic c=10f
+xcw3 vbn 0 cparasitic c=20f
+xcw4 bh0 0 cparasitic c=8f
+xcw5 bh1 0 cparasitic c=8f
+xcw6 bh2 0 cparasitic c=8f
+xcw7 t4p 0 cparasitic c=4f
+xcw8 t4n 0 cparasitic c=4f
+{analysis}
+"""
+
+
+def power_up_analysis(name):
+    """A power-up from zero with the ring held, which writes its last point."""
+    start = POWER_UP - 2 * SETTLED
+    checks = []
+    for node in BIAS_NODES:
+        label = node.split(".")[-1]
+        checks += [f"meas tran {label}_early avg v({node}) from={start:.4e} to={POWER_UP - SETTLED:.4e}",
+                   f"meas tran {label}_late avg v({node}) from={POWER_UP - SETTLED:.4e} to={POWER_UP:.4e}"]
+    return f"""
+* Gear, as the DAC's start-up stops trap on a vanishing time step at some mismatch seeds
+.option method=gear interp
+
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-run
-wrdata outputs.txt v(ip) v(in) v(qp) v(qn)
+set filetype=ascii
+tran 1n {POWER_UP:.4e} {start:.4e} 0.5n uic
+{chr(10).join(checks)}
+write {name}.raw
 .endc
 """
 
 
-def read_outputs(path):
-    """Time and the four outputs from the wrdata file."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no waveform written")
-    with path.open() as file:
-        names = file.readline().split()
-        try:
-            table = np.loadtxt(file, ndmin=2)
-        except ValueError as error:
-            raise BenchError(f"{path}: a row is not numeric") from error
-    if len(names) != 5 or table.shape[1] != 5 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: unexpected waveform table")
-    return table[:, 0], table[:, 1], table[:, 2], table[:, 3], table[:, 4]
+def running_analysis(ic, stop, step, data, vectors):
+    """A run from a saved state that writes the given vectors."""
+    return f"""
+* every node from the saved state
+{ic}
+
+.control
+save {' '.join(vectors)}
+tran {step:.3g} {stop:.4e} 0 {step:.3g}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {' '.join(vectors)}
+.endc
+"""
 
 
-def crossings(time, signal, rising):
-    """Interpolated times where signal crosses zero in one direction."""
-    value = signal if rising else -signal
-    where = np.flatnonzero((value[:-1] < 0) & (value[1:] >= 0))
-    share = -value[where] / (value[where + 1] - value[where])
-    return time[where] + share * (time[where + 1] - time[where])
+def warm_up_analysis(ic, name):
+    """A run from a saved state that writes its last points."""
+    return f"""
+* every node from the saved state
+{ic}
+
+.control
+set filetype=ascii
+tran {WARM_UP_STEP:.3g} {WARM_UP:.4e} {WARM_UP - 10 * WARM_UP_STEP:.4e} {WARM_UP_STEP:.3g}
+write {name}.raw
+.endc
+"""
 
 
-def quadrature_errors(i_edges, q_edges, period):
-    """|next Q crossing after each I crossing minus T/4|."""
-    errors = []
-    for edge in i_edges:
-        later = q_edges[q_edges > edge]
-        if later.size:
-            errors.append(abs(later[0] - edge - period / 4))
-    return errors
+def conditions(state):
+    """.ic lines for every node of a saved state but the bench sources' own."""
+    driven = {"vdda", "vddd", "ref"}
+    lines = [f".ic v({node})={value:.8g}" for node, value in sorted(state.items())
+             if node not in driven and not node.startswith(("ac", "ab", "asel", "arp", "arn"))]
+    if not any(line.startswith(".ic v(xring.vtail)") for line in lines):
+        raise bench.BenchError("the saved state holds no VTAIL")
+    return "\n".join(lines)
 
 
-def transitions(time, side, edges, period):
-    """20-80% times and swings of one output side, one per differential crossing."""
-    times, swings = [], []
-    for start, end in zip(edges[:-1] - period / 8, edges[1:] - period / 8):
-        before, after = np.interp([start, end], time, side)
-        inside = (time >= start) & (time <= end)
-        span, values = time[inside], side[inside]
-        rising = after > before
-        marks = []
-        for share in (0.2, 0.8):
-            found = crossings(span, values - (before + share * (after - before)), rising)
-            if found.size == 0:
-                raise BenchError(f"an output edge near {start * 1e9:.3f} ns does not reach {share:.0%}")
-            marks.append(found[0])
-        times.append(float(marks[1] - marks[0]))
-        swings.append(float(abs(after - before)))
-    return times, swings
+def select(release):
+    """SEL held until release, or released from the start where release is None."""
+    if release is not None:
+        return ring.held_select(release)
+    return """vselp aselp vdda -0.3
+vseln aseln vdda 0
+rselp aselp selp 100
+rseln aseln seln 100
+vrp arp vdda 0
+vrn arn vdda -0.3
+rrp arp rp 100
+rrn arn rn 100"""
 
 
-def measure(path, settle):
-    time, ip, in_, qp, qn = read_outputs(path)
-    keep = time >= settle
-    time, ip, in_, qp, qn = time[keep], ip[keep], in_[keep], qp[keep], qn[keep]
+# Runs
 
-    # Take the period from the I rising crossings
-    i_rise, i_fall = crossings(time, ip - in_, True), crossings(time, ip - in_, False)
-    q_rise, q_fall = crossings(time, qp - qn, True), crossings(time, qp - qn, False)
-    if min(i_rise.size, i_fall.size, q_rise.size, q_fall.size) < CYCLES - 1:
-        raise BenchError("the outputs did not toggle for the measured cycles")
-    period = float(np.mean(np.diff(i_rise)))
-
-    # Compare the I to Q spacing on both edges
-    errors = quadrature_errors(i_rise, q_rise, period) + quadrature_errors(i_fall, q_fall, period)
-    if len(errors) < 2 * (CYCLES - 2):
-        raise BenchError(f"only {len(errors)} I to Q spacings found")
-
-    # Measure the edges and swing of every side
-    edges, swings = [], []
-    for positive, negative in ((ip, in_), (qp, qn)):
-        merged = np.sort(np.concatenate([crossings(time, positive - negative, True),
-                                         crossings(time, positive - negative, False)]))
-        merged = merged[merged > time[0] + period / 8]
-        for side in (positive, negative):
-            found_edges, found_swings = transitions(time, side, merged, period)
-            edges += found_edges
-            swings += found_swings
-    worst_swing = max(swings, key=lambda swing: abs(swing - 0.3))
-    return {
-        "iq_error_ps": max(errors) * 1e12,
-        "edge_ps": max(edges) * 1e12,
-        "swing_mv": worst_swing * 1e3,
-        "freq_ghz": 1e-9 / period,
-    }
+def power_up(corner, band, code):
+    """Node voltages at the end of the power-up at a band and code, once the bias has settled."""
+    name = f"power_up_{band}_{code}"
+    log = bench.run(name, deck(corner, band, code, 2 * POWER_UP, power_up_analysis(name), ramp=True), minutes=10)
+    labels = [node.split(".")[-1] for node in BIAS_NODES]
+    found = bench.measures(log, [f"{label}_{window}" for label in labels for window in ("early", "late")])
+    for label in labels:
+        drift = abs(found[f"{label}_late"] - found[f"{label}_early"])
+        if drift > DRIFT_V:
+            raise bench.BenchError(f"{label.upper()} still moved {drift * 1e6:.0f} uV over the last "
+                                   f"{SETTLED * 1e9:g} ns of the power-up")
+    return last_point(name)
 
 
-def bench():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stand-in", action="store_true",
-                        help="drive the tap buffers from ideal quadrature pulses instead of the ring")
-    options = parser.parse_args()
-    where = corner()
-    print(f"quadrature bench at {where['name']}, {'stand-in phases' if options.stand_in else 'ring'}",
-          flush=True)
+def last_point(name):
+    """The last point of a run's raw file, which is then removed for its size."""
+    path = bench.folder() / f"{name}.raw"
+    state = loop.read_last_point(path)
+    path.unlink()
+    return state
 
-    source, settle, start = stand_in_deck() if options.stand_in else ring_deck()
-    name = "quad_stand_in" if options.stand_in else "quad"
-    run(name, drivers(source, settle, start), minutes=20)
-    figures = measure(folder() / "outputs.txt", settle + PERIOD)
 
-    # Refuse a ring that runs too far from 3.2 GHz to stand for it
-    if abs(figures["freq_ghz"] * 1e9 * PERIOD - 1) > FREQUENCY_TOLERANCE:
-        raise BenchError(f"the ring runs at {figures['freq_ghz']:.3f} GHz, not within "
-                         f"{FREQUENCY_TOLERANCE:.0%} of {1e-9 / PERIOD:.1f} GHz; set CODE and BAND")
-    report(figures)
+def ring_frequency(corner, band, code, state):
+    """Frequency of the ring released from its settled bias."""
+    name = f"frequency_{band}_{code}"
+    stop = RELEASE + FREQUENCY_SKIP + FREQUENCY_WINDOW
+    vectors = ["v(t1p)", "v(t1n)"]
+    bench.run(name, deck(corner, band, code, RELEASE,
+                         running_analysis(conditions(state), stop, FREQUENCY_STEP, f"{name}.txt", vectors)),
+              minutes=10)
+    waves = measure.read_wrdata(bench.folder() / f"{name}.txt", vectors)
+    try:
+        rising = measure.crossings(waves["time"], waves["v(t1p)"], waves["v(t1n)"], "rise")
+        hertz = measure.frequency(rising[rising >= RELEASE + FREQUENCY_SKIP])
+    except bench.BenchError as error:
+        raise bench.BenchError(f"band {band}, code {code}: the ring did not run ({error})") from error
+    print(f"band {band}, code {code}: {hertz / 1e9:.4f} GHz", flush=True)
+    return hertz
+
+
+def setting(corner, band_hz):
+    """Band and code for the target from the bands scanned at mid code, fastest first.
+
+    Of the bands that reach the target within their codes, the one whose code lies nearest
+    mid code is taken. The scan may stop at the first band below the target, because every
+    slower band needs a code further above mid code.
+    """
+    band_hz = [float(value) for value in band_hz]
+    if not band_hz or not all(np.isfinite(band_hz)) or min(band_hz) <= 0:
+        raise bench.BenchError("the band frequencies are incomplete")
+    codes = [(loop.DAC_OFFSET + MID_CODE) * TARGET_HZ / value - loop.DAC_OFFSET for value in band_hz]
+    reachable = [band for band, code in enumerate(codes) if 0 <= code <= 1023]
+    if not reachable:
+        top = max(band_hz) * (loop.DAC_OFFSET + 1023) / (loop.DAC_OFFSET + MID_CODE)
+        raise bench.BenchError(f"no band reaches {TARGET_HZ / 1e9:g} GHz at the {corner['name']} corner: the fastest "
+                               f"band runs at {max(band_hz) / 1e9:.3f} GHz at code {MID_CODE}, about "
+                               f"{top / 1e9:.3f} GHz at code 1023, so no quadrature figure is taken")
+    band = min(reachable, key=lambda index: abs(codes[index] - MID_CODE))
+    return band, int(round(codes[band]))
+
+
+def scan(corner):
+    """Band frequencies at mid code from the fastest band to the first below the target."""
+    band_hz = []
+    for band in range(BANDS):
+        band_hz.append(ring_frequency(corner, band, MID_CODE, power_up(corner, band, MID_CODE)))
+        if band_hz[-1] < TARGET_HZ:
+            break
+    return band_hz
+
+
+def warm_up(corner, band, code, state):
+    """The state of the ring after WARM_UP of running from its settled bias."""
+    name = f"warm_up_{band}_{code}"
+    bench.run(name, deck(corner, band, code, RELEASE, warm_up_analysis(conditions(state), name)), minutes=10)
+    return last_point(name)
+
+
+def quadrature_run(corner, band, code, state):
+    """The outputs of the running ring from a saved state, measured."""
+    stop = SKIP + (CYCLES + 1.5) / TARGET_HZ
+    bench.run("quad", deck(corner, band, code, None,
+                           running_analysis(conditions(state), stop, STEP, "quad.txt", OUTPUTS)), minutes=10)
+    waves = measure.read_wrdata(bench.folder() / "quad.txt", OUTPUTS)
+    return quadrature_figures(waves, SKIP, CYCLES)
+
+
+def bench_main():
+    corner = bench.corner()
+    started = clock.time()
+    print(f"quadrature bench at {corner['name']}: bands at code {MID_CODE}, then the ring at "
+          f"{TARGET_HZ / 1e9:g} GHz from its settled bias", flush=True)
+
+    # Find the band, then move the code until the ring runs near the target
+    band_hz = scan(corner)
+    band, code = setting(corner, band_hz)
+    points = [(MID_CODE, band_hz[band])]
+    for _ in range(TRIES):
+        state = power_up(corner, band, code)
+        hertz = ring_frequency(corner, band, code, state)
+        if abs(hertz / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE / 2:
+            break
+        points = [point for point in points if point[0] != code] + [(code, hertz)]
+        tried, code = code, int(round(loop.refine(points[-2:])))
+        if not 0 <= code <= 1023:
+            fastest = " (the fastest band)" if band == 0 and code > 1023 else ""
+            raise bench.BenchError(f"no code reaches {TARGET_HZ / 1e9:g} GHz at the {corner['name']} corner: "
+                                   f"band {band}{fastest} runs at {hertz / 1e9:.4f} GHz at code {tried} and needs "
+                                   f"code {code}, outside 0 to 1023, so no quadrature figure is taken")
+    else:
+        raise bench.BenchError(f"the ring ran at {hertz / 1e9:.4f} GHz after {TRIES} codes, not within "
+                               f"{FREQUENCY_TOLERANCE / 2:.2%} of {TARGET_HZ / 1e9:g} GHz")
+
+    # Warm the ring up, then measure the four spacings
+    print(f"warm-up and quadrature run at band {band}, code {code}", flush=True)
+    figures, deviations = quadrature_run(corner, band, code, warm_up(corner, band, code, state))
+    for cycle, row in enumerate(deviations):
+        print(f"cycle {cycle}: spacing errors " + " ".join(f"{value * 1e12:+.3f}" for value in row) + " ps",
+              flush=True)
+    if abs(figures["freq_ghz"] * 1e9 / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
+        raise bench.BenchError(f"the measured run ran at {figures['freq_ghz']:.4f} GHz, not within "
+                               f"{FREQUENCY_TOLERANCE:.1%} of {TARGET_HZ / 1e9:g} GHz")
+    figures.update({"band": band, "code": code, "quad_minutes": (clock.time() - started) / 60})
+    bench.report(figures)
 
 
 if __name__ == "__main__":
-    main(bench)
+    bench.main(bench_main)

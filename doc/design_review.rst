@@ -261,8 +261,10 @@ in ``signoff/pending`` under the key named.
      - moderate
      - Start from the bias's operating point or a long power-up, find band and code at the
        corner, place edges from steady-state delays.
-     - The loop bench finds its band and code at the corner. The other benches are not
-       reworked yet (``l11_bench_starts``).
+     - The loop and quadrature benches start from a power-up of the IP's bias with the ring
+       held, and find their band and code at the corner. The quadrature bench fails with
+       its reason where no band reaches 3.2 GHz. The other benches are not reworked yet
+       (``l11_bench_starts``).
    * - L12
      - The loop bench never shows that injection happened, its jitter has a free slope, its
        EARLY check uses the wrong thresholds, and the quadrature figure compares like edges.
@@ -270,8 +272,9 @@ in ``signoff/pending`` under the key named.
      - Check SEL, the output count and EARLY's levels and sign; take jitter against the
        ideal period; take quadrature over the four consecutive spacings; reject NaN.
      - Loop bench checks with their tests in ``tests/test_loop_figures.py`` and
-       ``tests/test_measure.py``. The quadrature figure is not reworked yet
-       (``l12_quadrature_spacing``).
+       ``tests/test_measure.py``. The quadrature bench takes the largest error of the four
+       consecutive spacings from T/4, each against its own cycle's period, and every wave
+       reader rejects NaN (``tests/test_quad.py``).
    * - L13
      - The whole transistor loop takes about an hour of CPU a corner.
      - serious

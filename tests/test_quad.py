@@ -1,0 +1,216 @@
+# Quadrature measurement on known answers
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from grevo_bench import BenchError  # noqa: E402
+import quad  # noqa: E402
+
+PS = 1e-12
+PERIOD = 312.5 * PS
+STEP = 0.5 * PS
+EDGE = 30 * PS
+
+
+def square(time, rises, falls, low=2.2, high=2.5):
+    """A CML output pair with straight edges centred on the given times, as (positive, negative)."""
+    corners, levels = [time[0]], [low]
+    for rise, fall in zip(rises, falls):
+        corners += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        levels += [low, high, high, low]
+    corners.append(time[-1])
+    levels.append(low)
+    positive = np.interp(time, corners, levels)
+    return positive, low + high - positive
+
+
+def outputs(offsets, cycles=10, period=PERIOD, start=100 * PS):
+    """Waveforms of the four outputs in which, in every cycle k, CKQ_P crosses offsets[0],
+    CKI_N offsets[1] and CKQ_N offsets[2] away from their ideal places after CKI_P's crossing.
+
+    offsets may also be a list of one such triple a cycle.
+    """
+    table = np.broadcast_to(np.asarray(offsets, dtype=float), (cycles, 3))
+    count = np.arange(cycles)
+    i_rise = start + count * period
+    q_rise = i_rise + period / 4 + table[:, 0]
+    i_fall = i_rise + period / 2 + table[:, 1]
+    q_fall = i_rise + 3 * period / 4 + table[:, 2]
+    time = np.arange(0, start + (cycles + 1) * period, STEP)
+    print(f"four phases, {cycles} cycles of {period / PS:g} ps", flush=True)
+    ckip, ckin = square(time, i_rise, i_fall)
+    ckqp, ckqn = square(time, q_rise, q_fall)
+    return {"time": time, "v(ckip)": ckip, "v(ckin)": ckin, "v(ckqp)": ckqp, "v(ckqn)": ckqn}
+
+
+def spacings(offsets):
+    """The deviations that offsets give: Q+ late by a, I- by b, Q- by c reads a, b-a, c-b, -c."""
+    a, b, c = offsets
+    return np.array([a, b - a, c - b, -c])
+
+
+# Known answers
+
+def test_ideal_quadrature_reads_zero():
+    figures, deviations = quad.quadrature_figures(outputs([0, 0, 0]), 0, 8)
+    assert deviations.shape == (8, 4)
+    assert np.abs(deviations).max() < 0.01 * PS
+    assert figures["iq_error_ps"] < 0.01
+    assert figures["freq_ghz"] == pytest.approx(3.2, rel=1e-6)
+    assert figures["swing_mv"] == pytest.approx(300, rel=1e-6)
+
+
+def test_known_spacing_errors_with_their_signs():
+    offsets = [3 * PS, -1 * PS, 0.5 * PS]
+    figures, deviations = quad.quadrature_figures(outputs(offsets), 0, 8)
+    for row in deviations:
+        assert row == pytest.approx(spacings(offsets), abs=0.01 * PS)
+    assert figures["iq_error_ps"] == pytest.approx(4, abs=0.01)
+
+
+def test_duty_error_shared_by_i_and_q_shows():
+    # Both pairs fall 2 ps late: like edges keep their T/4, the falling spacings do not
+    offsets = [0, 2 * PS, 2 * PS]
+    figures, deviations = quad.quadrature_figures(outputs(offsets), 0, 8)
+    assert deviations[0] == pytest.approx([0, 2 * PS, 0, -2 * PS], abs=0.01 * PS)
+    assert figures["iq_error_ps"] == pytest.approx(2, abs=0.01)
+
+
+def test_each_spacing_against_its_own_column():
+    for column in range(3):
+        offsets = [0.0, 0.0, 0.0]
+        offsets[column] = 1.5 * PS
+        _, deviations = quad.quadrature_figures(outputs(offsets), 0, 4)
+        expected = np.zeros(4)
+        expected[column], expected[column + 1] = 1.5 * PS, -1.5 * PS
+        assert deviations[2] == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_period_and_start():
+    waves = outputs([1 * PS, 0, 0], cycles=12, period=400 * PS)
+    figures, deviations = quad.quadrature_figures(waves, 1.0e-9, 5)
+    assert deviations.shape == (5, 4)
+    assert figures["freq_ghz"] == pytest.approx(2.5, rel=1e-6)
+    assert figures["iq_error_ps"] == pytest.approx(1, abs=0.01)
+
+
+# Worst of unequal values
+
+def test_worst_cycle_in_either_order():
+    small, large = [1 * PS, 0, 0], [-2.5 * PS, 0, 0]
+    for table in ([small] * 4 + [large] + [small] * 5, [large] + [small] * 9, [small] * 8 + [large, small]):
+        figures, _ = quad.quadrature_figures(outputs(table), 0, 9)
+        assert figures["iq_error_ps"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_worst_magnitude_of_either_sign():
+    rows = np.array([[1, -1, 0, 0], [-3, 3, 0, 0], [2, 0, -2, 0]]) * PS
+    assert quad.quadrature_error(rows) == pytest.approx(3 * PS)
+    assert quad.quadrature_error(rows[::-1]) == pytest.approx(3 * PS)
+    assert quad.quadrature_error(-rows) == pytest.approx(3 * PS)
+    assert quad.quadrature_error(np.array([[0, 0, 0.5, -0.5], [0, 4, -4, 0]]) * PS) == pytest.approx(4 * PS)
+
+
+# Missing or garbled inputs
+
+def test_swapped_i_and_q_fail():
+    waves = outputs([0, 0, 0])
+    waves["v(ckip)"], waves["v(ckqp)"] = waves["v(ckqp)"], waves["v(ckip)"]
+    waves["v(ckin)"], waves["v(ckqn)"] = waves["v(ckqn)"], waves["v(ckin)"]
+    with pytest.raises(BenchError, match="out of order"):
+        quad.quadrature_figures(waves, 0, 8)
+
+
+def test_swapped_sides_fail():
+    waves = outputs([0, 0, 0])
+    waves["v(ckqp)"], waves["v(ckqn)"] = waves["v(ckqn)"], waves["v(ckqp)"]
+    with pytest.raises(BenchError, match="out of order"):
+        quad.quadrature_figures(waves, 0, 8)
+
+
+def test_still_output_fails():
+    waves = outputs([0, 0, 0])
+    waves["v(ckqp)"] = np.full_like(waves["time"], 2.5)
+    with pytest.raises(BenchError, match="Q output"):
+        quad.quadrature_figures(waves, 0, 8)
+
+
+def test_nan_fails():
+    waves = outputs([0, 0, 0])
+    waves["v(ckin)"][200] = np.nan
+    with pytest.raises(BenchError, match="NaN"):
+        quad.quadrature_figures(waves, 0, 8)
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(BenchError, match="whole output cycles"):
+        quad.quadrature_figures(outputs([0, 0, 0], cycles=5), 0, 8)
+
+
+def test_extra_edge_fails():
+    i_rise = np.arange(5) * PERIOD
+    q_rise = np.sort(np.append(i_rise[:-1] + PERIOD / 4, 2.1 * PERIOD))
+    with pytest.raises(BenchError, match="2 Q rising"):
+        quad.phase_spacings(i_rise, q_rise, i_rise[:-1] + PERIOD / 2, i_rise[:-1] + 3 * PERIOD / 4)
+
+
+def test_missing_edge_fails():
+    i_rise = np.arange(5) * PERIOD
+    i_fall = np.delete(i_rise[:-1] + PERIOD / 2, 2)
+    with pytest.raises(BenchError, match="0 I falling"):
+        quad.phase_spacings(i_rise, i_rise[:-1] + PERIOD / 4, i_fall, i_rise[:-1] + 3 * PERIOD / 4)
+
+
+def test_bad_spacing_tables_fail():
+    for rows in (np.zeros((0, 4)), np.zeros((3, 3)), np.array([[0, np.nan, 0, 0]])):
+        with pytest.raises(BenchError):
+            quad.quadrature_error(rows)
+
+
+def test_wrdata_with_nan_fails(tmp_path):
+    path = tmp_path / "quad.txt"
+    path.write_text("time v(ckip) v(ckin) v(ckqp) v(ckqn)\n0 2.2 2.5 2.2 2.5\n1e-12 nan 2.5 2.2 2.5\n")
+    with pytest.raises(BenchError, match="NaN"):
+        quad.measure.read_wrdata(path, quad.OUTPUTS)
+
+
+# Band and code at the corner
+
+def scan_for(lock_codes):
+    """Band frequencies at mid code of rings proportional to the DAC current, from each band's lock code."""
+    offset = quad.loop.DAC_OFFSET
+    return [quad.TARGET_HZ * (offset + quad.MID_CODE) / (offset + code) for code in lock_codes]
+
+
+def test_setting_agrees_with_the_loop_on_a_whole_scan():
+    for codes in ([-300, 345, 835, 1300, 1700, 2100, 2500, 2900], [-900, -400, 100, 620, 900, 1100, 1300, 1500]):
+        band_hz = scan_for(codes)
+        band, code = quad.loop.lock_estimate(band_hz)
+        assert quad.setting({"name": "typical"}, band_hz) == (band, round(code))
+
+
+def test_setting_from_a_scan_stopped_below_the_target():
+    assert quad.setting({"name": "typical"}, scan_for([-300, 345, 835])) == (1, 345)
+    assert quad.setting({"name": "fast"}, scan_for([-1500, -900, -400, 100, 690])) == (4, 690)
+    assert quad.setting({"name": "fast"}, scan_for([-1500, -900, -400, 400, 690])) == (3, 400)
+
+
+def test_setting_in_the_only_band_above_mid_code():
+    assert quad.setting({"name": "slow"}, scan_for([990])) == (0, 990)
+
+
+def test_no_band_at_the_target_fails_with_the_corner():
+    for band_hz in ([2.79e9], scan_for([1100, 1500]), scan_for([-2000, -1500, 1024])):
+        with pytest.raises(BenchError, match="no band reaches 3.2 GHz at the slow corner"):
+            quad.setting({"name": "slow"}, band_hz)
+
+
+def test_incomplete_scan_fails():
+    for band_hz in ([], [3.3e9, np.nan], [3.3e9, 0.0]):
+        with pytest.raises(BenchError, match="incomplete"):
+            quad.setting({"name": "typical"}, band_hz)
