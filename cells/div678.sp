@@ -4,6 +4,12 @@ xp Y A VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $
 xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, the loads are a few gates
 .ends div678_inv
 
+* inverter for the clear, which loads it with eight gates
+.subckt div678_drive A Y VDDD VSS
+xp Y A VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times the inverter
+xn Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four times the inverter
+.ends div678_drive
+
 .subckt div678_nor2 A B Y VDDD VSS
 xp1 m A VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the inverter
 xp2 Y B m VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the inverter
@@ -61,8 +67,9 @@ xbp1 ckb D4 VDDD VDDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.
 xbn1 ckb D4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ clock buffer for four flip-flops
 xbp2 ck ckb VDDD VDDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xbp1
 xbn2 ck ckb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xbn1
-xb3 RST clrb VDDD VSS div678_inv
-xb4 clrb clr VDDD VSS div678_inv
+* The clear must end well before the first D4 edge after the ring restarts, so its buffers are strong.
+xb3 RST clrb VDDD VSS div678_drive
+xb4 clrb clr VDDD VSS div678_drive
 xb5 RATIO0 r0b VDDD VSS div678_inv
 xb6 r0b r0 VDDD VSS div678_inv
 xb7 RATIO1 r1b VDDD VSS div678_inv
@@ -89,8 +96,8 @@ xe0 q0 q0b r0 r0b e0 VDDD VSS div678_mux
 xgt q2b e1 e0 dt VDDD VSS div678_nor3
 
 * output straight from the slave node, one gate after the clock
-xp TC ts VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the retimer input
-xn TC ts VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the retimer input
+xp TC ts VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ retimer's 12 um pair, about 40 fF
+xn TC ts VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ retimer's 12 um pair
 XCW1 ck VSS cparasitic c=4f
 XCW2 ckb VSS cparasitic c=1f
 XCW3 clr VSS cparasitic c=4f

@@ -28,11 +28,12 @@ XQKA x0n ck ka VSS npn13G2 Nx=1 $ common base, takes the upper part
 XQKB x0p ck kb VSS npn13G2 Nx=1
 XR0P VDDA x0p VSS rppd w=1u l=11.3u $ 3 kohm, 300 mV for 100 uA
 XR0N VDDA x0n VSS rppd w=1u l=11.3u
-XRC1 VDDA ck VSS rppd w=0.5u l=30.5u $ 16 kohm, ck at 0.84 VDDA
-XRC2 ck cb VSS rppd w=0.5u l=65u $ 34 kohm, cb at VDDA/2
-XRC3 cb VSS VSS rppd w=0.5u l=96u $ 50 kohm
-XCC1 ck VSS cap_cmim w=10u l=10u $ 150 fF
-XCC2 cb VSS cap_cmim w=10u l=10u $ 150 fF
+* The divider draws 100 uA so that both bases settle to 1 mV within 3.5 ns of the supply.
+XRC1 VDDA ck VSS rppd w=0.5u l=7.6u $ 4 kohm, ck at 0.84 VDDA
+XRC2 ck cb VSS rppd w=0.5u l=16.2u $ 8.5 kohm, cb at VDDA/2
+XRC3 cb VSS VSS rppd w=0.5u l=24u $ 12.5 kohm
+XCC1 ck VSS cap_cmim w=5.8u l=5.8u $ 50 fF, a third of the old cap on a quarter of the resistance
+XCC2 cb VSS cap_cmim w=5.8u l=5.8u $ 50 fF
 XCW2 s0 VSS cparasitic c=2f
 XCW3 fa VSS cparasitic c=3f
 XCW4 fb VSS cparasitic c=3f

@@ -62,14 +62,22 @@ XCW2 OUTN VSS cparasitic c=2f
 .ends rt_shift
 
 * CMOS pair in, CML out
-.subckt rt_tocml A AB OUTP OUTN VBN VDDA VSS
+* The tail is biased from NB, the retimer's own low-Vdsat diode, because a tail on VBN needs
+* more than the 0.2 V that a 1.14 V input leaves under the pair at slow.
+.subckt rt_tocml A AB OUTP OUTN NB VDDA VSS
 xrp VDDA OUTP VSS rppd w=1u l=11.3u $ 300 mV at 100 uA
 xrn VDDA OUTN VSS rppd w=1u l=11.3u $ matched to xrp
-xn1 OUTN A s VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wide enough to switch 100 uA at 1.14 V drive
-xn2 OUTP AB s VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pair with xn1
-xmt s VBN VSS VSS sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 100 uA
-XCW1 s VSS cparasitic c=2f
+xn1 OUTN A s VSS sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ wide, holds s 0.2 V up at 1.14 V drive
+xn2 OUTP AB s VSS sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ pair with xn1
+xmt s NB VSS VSS sg13_lv_nmos w=10u l=1u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 100 uA, twice the NB diode, low Vdsat
+XCW1 s VSS cparasitic c=3f
 .ends rt_tocml
+
+* inverter for a converter's 12 um input pair
+.subckt rt_drive A Y VDDD VSS
+xp Y A VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times rt_inv, for about 30 fF
+xn Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four times rt_inv
+.ends rt_drive
 
 .subckt rt_tocmos INP INN OUT VBN VDDA VDDD VSS
 * shift to about 1.0 V and 0.7 V
@@ -121,6 +129,15 @@ xnb B S Y VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 
 xpb B SB Y VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate for B
 .ends rt_mux
 
+* NOR for a converter's 12 um input pair
+.subckt rt_nor2_drive A B Y VDDD VSS
+xp1 m A VDDD VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ series pair, four times rt_nor2
+xp2 Y B m VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ series pair, four times rt_nor2
+xn1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four times rt_nor2
+xn2 Y B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four times rt_nor2
+XCW1 m VSS cparasitic c=2f
+.ends rt_nor2_drive
+
 * rising-edge flip-flop
 .subckt rt_dff D CK Q QB VDDD VSS
 xi1 CK ckb VDDD VSS rt_inv
@@ -157,8 +174,8 @@ xin CKN CKP ph phb VDDA VSS rt_input
 xsr CKN CKP cph cphb VBN VDDA VSS rt_shift m=2
 
 * terminal count to CML, captured on the rising edge of D4P
-xi1 TC tcb1 VDDD VSS rt_inv
-xtc TC tcb1 tcp tcn VBN VDDA VSS rt_tocml
+xi1 TC tcb1 VDDD VSS rt_drive
+xtc TC tcb1 tcp tcn nb VDDA VSS rt_tocml
 xs4 D4P D4N c4p c4n VBN VDDA VSS rt_shift m=2
 xcm tcp tcn c4n c4p m0p m0n VBN VDDA VSS rt_latch mt=4 lr=5.5u
 xcs m0p m0n c4p c4n tqp tqn VBN VDDA VSS rt_latch mt=4 lr=5.5u
@@ -188,11 +205,14 @@ xrb xr1 xr2 VSS rppd w=0.5u l=8.1u $ 0.21 V more
 xmr xr2 VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA
 
 * hold, set while HOLD is high and REF low, follows that only while the gate phase is low
-xi3 HOLD holdb VDDD VSS rt_inv
-xg3 holdb REF dc VDDD VSS rt_nor2
-xi4 dc dcb VDDD VSS rt_inv
-xdh dc dcb dhp dhn VBN VDDA VSS rt_tocml
-xhl dhp dhn cphb cph hp hn VBN VDDA VSS rt_latch mt=1 lr=22.8u
+* REF's rise must reach the hold latch before the gate phase returns, so dc drives the
+* converter directly from a strong NOR.
+xi3 HOLD holdb VDDD VSS rt_drive
+xg3 holdb REF dc VDDD VSS rt_nor2_drive
+xi4 dc dcb VDDD VSS rt_drive
+xdh dc dcb dhp dhn nb VDDA VSS rt_tocml
+* The hold latch has one gate-phase low to let go after the restart, so it runs at 100 uA.
+xhl dhp dhn cphb cph hp hn VBN VDDA VSS rt_latch mt=2 lr=11.3u
 
 * hold time limit, ends a hold that lasts about 20 ns
 xmz1 zo dc zs VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks 50 uA from the RC during a hold
@@ -202,13 +222,19 @@ xrz VDDA zo VSS rppd w=0.5u l=19u $ 10 k
 xcz VDDA zo cap_cmim w=29u l=29u $ 1.25 pF, 12.5 ns, so 20 ns to the 80 % threshold
 xqt1 hp xr2 et VSS npn13G2 Nx=1 $ override, clears the hold latch
 xqt2 VDDA zo et VSS npn13G2 Nx=1 $ pair with xqt1
-xmt et VBN VSS VSS sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the latch tail
+xmt et VBN VSS VSS sg13_hv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the latch tail
 
 * select, SEL = gate phase and (hold or P), both late inputs on upper pairs
-xsh hp hn hsp hsn VBN VDDA VSS rt_shift m=1
+xsh hp hn hsp hsn VBN VDDA VSS rt_shift m=2
 xg4 pn pp hsn hsp zp zn VBN VDDA VSS rt_and mt=4 lr=5.5u
 xsg ph phb gp gn VBN VDDA VSS rt_shift m=2
 xg5 zn zp gp gn SELP SELN VBN VDDA VSS rt_and mt=6 lr=3.6u
+
+* low-Vdsat bias for the three converters
+xmnb nbp VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA
+xpnb nbp nbp VDDA VDDA sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide, leaves xmnb the VBN diode's Vds
+xpnm nb nbp VDDA VDDA sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror of xpnb, 50 uA
+xnnd nb nb VSS VSS sg13_lv_nmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 2.5 uA a square, near threshold
 
 * injection enable
 xi5 INJ_EN injb VDDD VSS rt_inv
@@ -225,8 +251,8 @@ xg10 bc vo vb VDDD VSS rt_nor2
 
 * Sample the flags on REF delayed through a copy of their converter, so that WIN tells
 * where the ring stood at the REF edge and not one converter delay earlier.
-xi9 REF refb VDDD VSS rt_inv
-xrc REF refb rcp rcn VBN VDDA VSS rt_tocml
+xi9 REF refb VDDD VSS rt_drive
+xrc REF refb rcp rcn nb VDDA VSS rt_tocml
 xrd rcp rcn rfa VBN VDDA VDDD VSS rt_tocmos
 xi10 rfa rfb VDDD VSS rt_inv
 xi11 rfb refd VDDD VSS rt_inv
@@ -300,4 +326,6 @@ XCW64 rcn VSS cparasitic c=2f
 XCW65 refd VSS cparasitic c=1f
 XCW66 rfa VSS cparasitic c=1f
 XCW67 rfb VSS cparasitic c=1f
+XCW68 nbp VSS cparasitic c=1f
+XCW69 nb VSS cparasitic c=4f
 .ends retimer

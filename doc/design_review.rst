@@ -255,7 +255,13 @@ in ``signoff/pending`` under the key named.
        edge at ss and -40 C, and ref_buffer's bias settles slowly.
      - serious
      - Wider pair and low-Vdsat tail, an earlier clear, a faster bias.
-     - Not built yet (``l10_retimer_slow``); the retimer rows stay pending at slow.
+     - rt_tocml has a 12 um pair and a thin-oxide tail mirrored from its own diode (303 mV
+       at slow, 281 mV at ss and -40 C), the divider's clear buffers are four times larger
+       (the clear leads the first divide-by-4 edge by 0.69 to 0.82 of its period), and
+       ref_buffer's bias divider settles within 3.3 ns. Retimer rows f1, f3, f5 and f9 at
+       typical, slow and fast, and a hand run at ss, -40 C and low supplies. The path from
+       the divide-by-4 edge to the captured TC takes 0.862 ns at slow and 0.902 ns at the
+       cold crossing, 2 ps over the plan's 0.9 ns, with the landing still right.
    * - L11
      - Several benches stop for reasons of their own and print no figure at some corners.
      - moderate
