@@ -34,6 +34,9 @@ REFINE_SPAN = 24
 # which the loop has no error; the behavioural ring is scaled to reach the target there.
 CALIBRATION_STEP = 8
 CALIBRATION_PERIODS = 4
+# The behavioural loop is held at codes further apart, because its own lock code may lie
+# tens of LSB from the fitted one (24 LSB at typical in the first settling run).
+BEHAVIOURAL_STEP = 32
 FIT_RUN = 7e-9
 FIT_RELEASE = 1e-9
 FIT_SKIP = 2.5e-9
@@ -730,15 +733,18 @@ def run_fit(corner):
     return table, band, lock
 
 
-def calibration_error(corner, band, code):
-    """Mean error of the replaced edge over the last CALIBRATION_PERIODS periods of the
-    transistor loop held in the final gear at a code, from the bias at rest."""
+def calibration_error(corner, band, code, ring_files=None):
+    """Mean error of the replaced edge over the last CALIBRATION_PERIODS periods of the loop
+    held in the final gear at a code, from the bias at rest: the transistor loop, or the
+    behavioural one where ring_files names its ring."""
+    transistor = ring_files is None
     preset = {"band": band, "code": code, "fraction": 32, "gear": GEAR_FINAL}
-    name = f"calibrate_{code}"
+    name = f"calibrate_{code}" if transistor else f"behavioural_{code}"
     stop = REF_RISE + (FIRST_TRACKED + TRANSISTOR_PERIODS) * REF_PERIOD + REF_PERIOD / 4
-    rest = static_state(corner, preset, f"static_{code}")
-    bench.run(name, loop_deck(corner, [bench.ROOT / "cells" / "ring.sp"], preset, stop, lambda edge: 0.0,
-                              top_conditions(rest, True), data=f"{name}.txt"), minutes=60)
+    rest = static_state(corner, preset, f"static_{name}")
+    files = [bench.ROOT / "cells" / "ring.sp"] if transistor else ring_files
+    bench.run(name, loop_deck(corner, files, preset, stop, lambda edge: 0.0,
+                              top_conditions(rest, transistor), data=f"{name}.txt"), minutes=60)
     data = measure.read_wrdata(bench.folder() / f"{name}.txt",
                                ["v(xana.rp)", "v(xana.rn)", "v(xana.xring.s4n)", "v(xana.xring.s4p)", "v(hold)"],
                                repeated_times="last")
@@ -750,28 +756,41 @@ def calibration_error(corner, band, code):
     return float(np.mean(last))
 
 
-def calibrate(corner, band, lock):
-    """Code at which the replaced edge of the transistor loop has no mean error, from two
-    runs held at codes on both sides of the ring's own lock code, run side by side."""
-    codes = [int(round(lock)) - CALIBRATION_STEP // 2, int(round(lock)) + CALIBRATION_STEP // 2]
+def calibrate(corner, band, lock, ring_files):
+    """Codes at which the replaced edge has no mean error in the transistor loop and in the
+    behavioural loop, each from two runs held at codes on both sides of the ring's own lock
+    code, all four run side by side."""
+    centre = int(round(lock))
+    runs = [(centre + side * CALIBRATION_STEP // 2, None) for side in (-1, 1)]
+    runs += [(int(np.clip(centre + side * BEHAVIOURAL_STEP // 2, 0, 1023)), ring_files) for side in (-1, 1)]
     results = {}
     failures = []
 
-    def one(code):
+    def one(code, files):
         try:
-            results[code] = calibration_error(corner, band, code)
+            results[code, files is None] = calibration_error(corner, band, code, files)
         except bench.BenchError as error:
             print(f"calibration at code {code} failed: {error}", flush=True)
             failures.append(error)
 
-    threads = [threading.Thread(target=one, args=(code,)) for code in codes]
+    threads = [threading.Thread(target=one, args=run) for run in runs]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
     if failures:
         raise failures[0]
-    return zero_error_code([(code, results[code]) for code in codes])
+    transistor = zero_error_code([(code, error) for (code, kind), error in results.items() if kind])
+    behavioural = zero_error_code([(code, error) for (code, kind), error in results.items() if not kind])
+    return transistor, behavioural
+
+
+def fitted_lock_target(lock, transistor_zero, behavioural_zero):
+    """Code at which the behavioural ring's fit must reach the target so that the behavioural
+    loop has no edge error where the transistor loop has none. The behavioural loop with the
+    fit as measured has no error at behavioural_zero, where the fit reaches the target at
+    lock, so the fit is moved by the difference of the two loops."""
+    return lock + transistor_zero - behavioural_zero
 
 
 def zero_error_code(points):
@@ -797,10 +816,11 @@ def scale_band(table, band, lock, target_code):
     return {key: ((hz * factor, current) if key[0] == band else (hz, current)) for key, (hz, current) in table.items()}
 
 
-def state_record(corner, band, state, settled, ring_lock, loop_lock, minutes):
+def state_record(corner, band, state, settled, ring_lock, loop_lock, behavioural_lock, minutes):
     """Lines of the start file for one corner."""
     return [f"[{corner['name']}]", f"band = {band}", f"code = {state['code']}", f"fraction = {state['fraction']}",
             f"gear = {state['gear']}", f"ring_lock_code = {ring_lock:.2f}", f"loop_lock_code = {loop_lock:.2f}",
+            f"behavioural_lock_code = {behavioural_lock:.2f}",
             f"settle_lock_error_ps = {settled['lock_error_ps']:.2f}",
             f"settle_periods = {settled['final_gear_period']}",
             f"settle_code_min = {settled['code_min']}", f"settle_code_max = {settled['code_max']}",
@@ -848,14 +868,20 @@ def settle():
     # Fit the behavioural ring to the transistor ring at this corner, and move its lock code
     # to the transistor loop's
     table, band, lock = run_fit(corner)
-    loop_lock = calibrate(corner, band, lock)
-    print(f"the transistor loop has no edge error at code {loop_lock:.2f}, the ring alone reaches the target "
-          f"at {lock:.2f}", flush=True)
-    table = scale_band(table, band, lock, loop_lock)
-    ring_lock, lock = lock, loop_lock
     log = bench.run("unit", unit_deck(), minutes=5)
     unit_hz = bench.measures(log, ["unit_hz"])["unit_hz"]
-    (bench.folder() / "tuning.sp").write_text(tuning(table, unit_hz) + "\n")
+    tuning_file = bench.folder() / "tuning.sp"
+    tuning_file.write_text(tuning(table, unit_hz) + "\n")
+    ring_files = [bench.ROOT / "benches" / "ring_sense.sp", bench.ROOT / "benches" / "ring_behavioural.sp",
+                  tuning_file]
+    loop_lock, behavioural_lock = calibrate(corner, band, lock, ring_files)
+    target = fitted_lock_target(lock, loop_lock, behavioural_lock)
+    print(f"the transistor loop has no edge error at code {loop_lock:.2f}, the behavioural loop at "
+          f"{behavioural_lock:.2f}, the ring alone reaches the target at {lock:.2f}; the fit is moved to reach it "
+          f"at {target:.2f}", flush=True)
+    table = scale_band(table, band, lock, target)
+    tuning_file.write_text(tuning(table, unit_hz) + "\n")
+    ring_lock, lock = lock, loop_lock
 
     # Settle from 16 LSB off with a quarter-period step of the reference
     code = int(round(lock)) + START_OFFSET_LSB
@@ -865,8 +891,6 @@ def settle():
     print(f"settling run from band {band}, code {code}", flush=True)
     quarter = REF_PERIOD / RATIO / 4
     stop = REF_RISE + (FIRST_TRACKED + SETTLE_PERIODS) * REF_PERIOD + REF_PERIOD / 4
-    ring_files = [bench.ROOT / "benches" / "ring_sense.sp", bench.ROOT / "benches" / "ring_behavioural.sp",
-                  bench.folder() / "tuning.sp"]
     rest = static_state(corner, preset)
     bench.run("settle", loop_deck(corner, ring_files, preset, stop,
                                   lambda edge: quarter if edge >= PHASE_STEP_EDGE else 0.0,
@@ -877,7 +901,7 @@ def settle():
     print(f"end state: {state}", flush=True)
     if state["gear"] != GEAR_FINAL:
         raise bench.BenchError(f"the settling run ended in gear {state['gear']}, not the final gear")
-    write_start(corner, state_record(corner, band, state, settled, ring_lock, lock, minutes))
+    write_start(corner, state_record(corner, band, state, settled, ring_lock, lock, behavioural_lock, minutes))
     bench.report({
         "settle_lock_error_ps": settled["lock_error_ps"],
         "settle_periods": settled["final_gear_period"],
@@ -885,6 +909,7 @@ def settle():
         "settle_code_max": settled["code_max"],
         "ring_lock_code": ring_lock,
         "loop_lock_code": lock,
+        "behavioural_lock_code": behavioural_lock,
         "settle_minutes": minutes,
     })
 

@@ -144,3 +144,12 @@ def test_scale_band_moves_the_lock_code():
     assert scaled[1, 416][1] == 3.5e-3
     with pytest.raises(grevo_bench.BenchError):
         loop.scale_band(table, 1, 440, 500)
+
+
+def test_fitted_lock_target_moves_by_the_loops_difference():
+    # A behavioural loop that locks 23.4 LSB above the transistor loop needs a fit 23.4 LSB faster
+    assert loop.fitted_lock_target(452.03, 452.58, 475.98) == pytest.approx(428.63, abs=1e-9)
+    # and one that locks below it a slower fit
+    assert loop.fitted_lock_target(452.03, 452.58, 440.58) == pytest.approx(464.03, abs=1e-9)
+    # equal loops keep the fit where it is
+    assert loop.fitted_lock_target(452.03, 452.58, 452.58) == pytest.approx(452.03, abs=1e-9)
