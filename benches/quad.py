@@ -165,6 +165,10 @@ xdrvi t1p t1n ckip ckin vbn vdda 0 line_driver
 xdrvq t3p t3n ckqp ckqn vbn vdda 0 line_driver
 xload2 t2p t2n l2p l2n vbn vdda 0 line_driver
 xload4 t4p t4n l4p l4n vbn vdda 0 line_driver
+
+* retimer's gate-phase input on stage 1 and its dummy on stage 3, as in the analog top
+xgate1 t1p t1n vdda 0 retimer_dummy
+xgate3 t3p t3n vdda 0 retimer_dummy
 cip ckip 0 {LOAD}
 cin ckin 0 {LOAD}
 cqp ckqp 0 {LOAD}

@@ -142,3 +142,18 @@ The bench therefore measures the transistor ring, biased by the tail DAC and the
 bias, at every band at mid code and then at 24 codes on both sides of the estimated lock
 code, and the behavioural ring passes through those points as a function of the sensed tail
 current.
+
+The behavioural loop locked 24 LSB from the transistor loop
+-----------------------------------------------------------
+
+The first complete settling run at typical had its fit moved so that the behavioural ring
+alone reached 3.2 GHz at code 452.6, where the held transistor loop has no edge error. The
+behavioural loop instead reached no edge error near code 476: between injections its ring ran
+at 3.2006 GHz at code 477, where the fit gives about 3.216 GHz, so in the running loop the
+behavioural ring ran about 0.5% slower than the fit at the same code. The tail current sensed
+at rest matched the fit's to 0.003%, so the difference arises only with the loop running, and
+its cause has not been found. The run crept upward in a climbed gear, EARLY stayed low for the
+last 40 periods with the replaced edge within -2.5 to +4 ps, and the bench refused the run
+because EARLY never reached both levels. The bench now holds the behavioural loop in the final
+gear at two codes 32 apart, as it holds the transistor loop, and moves the fit by the
+difference of the two loops' zero-error codes.
