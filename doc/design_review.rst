@@ -209,7 +209,10 @@ in ``signoff/pending`` under the key named.
      - Not merged (``l3_dac_register``). A first cut with 13 flip-flops on VDDD and
        two-inverter gate drivers moved every switch gate within 80 ps of the others at
        typical, but the carry stayed at 79 LSB-periods against 2, and the cell grew by about
-       360 MOS devices. Row ``f7_carry_shift`` stays pending.
+       360 MOS devices. On the DAC bench's power-up of the real replica the latches give 85.4
+       LSB-periods up and 45.6 down at typical, and the first cut 77.1 and 67.7, with the
+       error arriving 1 to 5 ns after the edge through dips on the dump node. Row
+       ``f7_carry_shift`` stays pending.
    * - L4
      - The detector's clock nets carry 4 fF of wire in the top and its data nets none, which
        moves its offset by 2.7 ps.
@@ -269,8 +272,10 @@ in ``signoff/pending`` under the key named.
        corner, place edges from steady-state delays.
      - The loop and quadrature benches start from a power-up of the IP's bias with the ring
        held, and find their band and code at the corner. The quadrature bench fails with
-       its reason where no band reaches 3.2 GHz. The other benches are not reworked yet
-       (``l11_bench_starts``).
+       its reason where no band reaches 3.2 GHz. The retimer bench places REF from the
+       steady delay of a burst of edges. Every deck of the DAC bench starts from one
+       power-up of the DAC and replica loaded by a copy of the stages' tails. The detector
+       and power-up benches are not reworked yet (``l11_bench_starts``).
    * - L12
      - The loop bench never shows that injection happened, its jitter has a free slope, its
        EARLY check uses the wrong thresholds, and the quadrature figure compares like edges.
