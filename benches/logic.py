@@ -53,7 +53,8 @@ def build(top, folder):
     output = folder / f"{top}.vvp"
     sources = [str(bench.ROOT / path) for path in MODELS + [f"model/{top}.sv"]]
     sources += sorted(str(path) for path in (bench.ROOT / "rtl").glob("*.sv"))
-    command = ["iverilog", "-g2012", "-Wno-timescale", f"-P{top}.CORNER={CORNER_INDEX}", "-o", str(output), "-s", top]
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-I", str(bench.ROOT / "tests"), f"-P{top}.CORNER={CORNER_INDEX}",
+               "-o", str(output), "-s", top]
     result = subprocess.run(command + sources, capture_output=True, text=True, check=False)
     if result.returncode != 0:
         raise bench.BenchError(f"iverilog failed on {top}: {(result.stderr or result.stdout).strip()[:400]}")

@@ -175,7 +175,7 @@ def sign_changes_per_window(early, window=32):
 def compile_bench(corner_index, folder):
     """model_bench with the controller at the corner's parameters."""
     output = folder / "model_bench.vvp"
-    command = ["iverilog", "-g2012", "-Wno-timescale", f"-Pmodel_bench.CORNER={corner_index}", "-o", str(output),
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-I", str(bench.ROOT / "tests"), f"-Pmodel_bench.CORNER={corner_index}", "-o", str(output),
                "-s", "model_bench"] + [str(bench.ROOT / path) for path in SOURCES + ["model/model_bench.sv"]] + \
               sorted(str(path) for path in (bench.ROOT / "rtl").glob("*.sv"))
     result = subprocess.run(command, capture_output=True, text=True, check=False)

@@ -46,66 +46,12 @@ module logic_bench #(
     logic        lol;
     logic        ref_lost;
 
-    int passed = 0;
-    int failed = 0;
-    int missed = 0;
 
-    grevo_logic dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .en       (en),
-        .tc       (tc),
-        .early    (early),
-        .win      (win),
-        .addr     (addr),
-        .wdata    (wdata),
-        .we       (we),
-        .rdata    (rdata),
-        .code     (code),
-        .band     (band),
-        .ratio    (ratio),
-        .hold     (hold),
-        .inj_en   (inj_en),
-        .div_rst  (div_rst),
-        .lock     (lock),
-        .lol      (lol),
-        .ref_lost (ref_lost)
-    );
+    grevo_logic dut (.*);
 
-    grevo_analog_model #(.CORNER(CORNER)) analog (
-        .ref_clk        (ref_clk),
-        .code           (code),
-        .band           (band),
-        .ratio          (ratio),
-        .hold           (hold),
-        .inj_en         (inj_en),
-        .div_rst        (div_rst),
-        .supply_delta_v (supply_delta_v),
-        .early          (early),
-        .win            (win),
-        .tc             (tc),
-        .ring           (ring),
-        .sel            (sel)
-    );
+    grevo_analog_model #(.CORNER(CORNER)) analog (.*);
 
-    task automatic check(input logic condition, input string what);
-        if (condition === 1'b1) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL at %0t ns: %s", $time, what);
-        end
-    endtask
-
-    // Count a listed miss, which is printed apart and counts as a failure
-    task automatic listed(input logic condition, input string what);
-        if (condition === 1'b1) begin
-            passed++;
-        end else begin
-            missed++;
-            $display("MISS (listed) at %0t ns: %s", $time, what);
-        end
-    endtask
+    `include "checks.svh"
 
     // Reference, stopped on request at either level
     always begin

@@ -31,43 +31,9 @@ module reset_bench #(
     logic        lol;
     logic        ref_lost;
 
-    grevo_logic dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .en       (en),
-        .tc       (tc),
-        .early    (early),
-        .win      (win),
-        .addr     (4'h4),
-        .wdata    (16'h0000),
-        .we       (1'b0),
-        .rdata    (rdata),
-        .code     (code),
-        .band     (band),
-        .ratio    (ratio),
-        .hold     (hold),
-        .inj_en   (inj_en),
-        .div_rst  (div_rst),
-        .lock     (lock),
-        .lol      (lol),
-        .ref_lost (ref_lost)
-    );
+    grevo_logic dut (.addr(4'h4), .wdata(16'h0000), .we(1'b0), .*);
 
-    grevo_analog_model #(.CORNER(CORNER)) analog (
-        .ref_clk        (ref_clk),
-        .code           (code),
-        .band           (band),
-        .ratio          (ratio),
-        .hold           (hold),
-        .inj_en         (inj_en),
-        .div_rst        (div_rst),
-        .supply_delta_v (supply_delta_v),
-        .early          (early),
-        .win            (win),
-        .tc             (tc),
-        .ring           (ring),
-        .sel            (sel)
-    );
+    grevo_analog_model #(.CORNER(CORNER)) analog (.*);
 
     always #(REF_HALF_NS) ref_clk = ~ref_clk;
 

@@ -12,7 +12,7 @@ run() {
     local name="$1"
     shift
     echo "run_rtl: compiling $name into $build"
-    iverilog -g2012 -Wall -Wno-timescale -o "$build/$name.vvp" -s "$name" "$@"
+    iverilog -g2012 -Wall -Wno-timescale -I "$root/tests" -o "$build/$name.vvp" -s "$name" "$@"
     echo "run_rtl: simulating $name"
     vvp -n "$build/$name.vvp" | tee "$build/$name.log"
     local summary

@@ -18,31 +18,11 @@ module test_lock;
     logic [9:0] code = 10'd500;
     logic       lock;
 
-    int passed = 0;
-    int failed = 0;
-
-    grevo_lock dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .active     (active),
-        .final_gear (final_gear),
-        .lose       (lose),
-        .early      (early),
-        .win        (win),
-        .code       (code),
-        .lock       (lock)
-    );
+    grevo_lock dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
-    task automatic check(input logic condition, input string what);
-        if (condition === 1'b1) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL at %0t ns: %s", $time, what);
-        end
-    endtask
+    `include "checks.svh"
 
     // Give the code of a pattern in one period
     // WANDER stays within 2 LSB of its first code, DRIFT reaches 3 LSB.

@@ -45,50 +45,10 @@ module test_logic;
     logic        lol;
     logic        ref_lost;
 
-    int passed = 0;
-    int failed = 0;
-    int missed = 0;
 
-    grevo_logic dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .en       (en),
-        .tc       (tc),
-        .early    (early),
-        .win      (win),
-        .addr     (addr),
-        .wdata    (wdata),
-        .we       (we),
-        .rdata    (rdata),
-        .code     (code),
-        .band     (band),
-        .ratio    (ratio),
-        .hold     (hold),
-        .inj_en   (inj_en),
-        .div_rst  (div_rst),
-        .lock     (lock),
-        .lol      (lol),
-        .ref_lost (ref_lost)
-    );
+    grevo_logic dut (.*);
 
-    task automatic check(input logic condition, input string what);
-        if (condition === 1'b1) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL at %0t ns: %s", $time, what);
-        end
-    endtask
-
-    // Count a listed miss, which is printed and does not fail the run
-    task automatic listed(input logic condition, input string what);
-        if (condition === 1'b1) begin
-            passed++;
-        end else begin
-            missed++;
-            $display("MISS (listed) at %0t ns: %s", $time, what);
-        end
-    endtask
+    `include "checks.svh"
 
     // Reference, stopped on request at either level
     always #(REF_HALF) if (ref_running) ref_clk = ~ref_clk;

@@ -17,24 +17,9 @@ module test_monitor;
     int   lost_rises = 0;
     int   tc_since_ref = 0;
 
-    int passed = 0;
-    int failed = 0;
+    grevo_monitor dut (.*);
 
-    grevo_monitor dut (
-        .ref_clk (ref_clk),
-        .tc      (tc),
-        .rst_n   (rst_n),
-        .lost    (lost)
-    );
-
-    task automatic check(input logic condition, input string what);
-        if (condition === 1'b1) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL at %0t ns: %s", $time, what);
-        end
-    endtask
+    `include "checks.svh"
 
     // Reference and terminal count
     always #(REF_HALF) if (ref_running) ref_clk = ~ref_clk;
