@@ -22,6 +22,7 @@ BANDS = 8
 START_OFFSET_LSB = 16
 GEAR_FINAL = 6
 STEP = 5e-12
+RETRY_STEP = 4e-12
 
 # Fit of the transistor ring: every band at mid code, then the chosen band on both sides of
 # its lock code, each from the bias's operating point with the ring released by SEL.
@@ -436,7 +437,7 @@ def top_conditions(state, transistor_ring):
     return "\n".join(lines)
 
 
-def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt"):
+def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt", step=None):
     """The analog top around the controller in d_cosim, with the bias started from its settled
     state at the preset and the controller in reset.
 
@@ -461,8 +462,9 @@ def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt"
     drivers = "\n".join(f"rdrive_{pin} d_{pin} {pin} 500" for pin in outputs)
     includes = "\n".join(f'.include "{path}"' for path in ring_files)
     marks = sorted(set(np.arange(50e-9, stop, 50e-9).round(12)))
-    control = [f"tran {STEP} {stop:.4e} 0 {STEP}"] if not marks else \
-        [f"stop when time > {marks[0]:.4e}", f"tran {STEP} {stop:.4e} 0 {STEP}"]
+    step = STEP if step is None else step
+    control = [f"tran {step} {stop:.4e} 0 {step}"] if not marks else \
+        [f"stop when time > {marks[0]:.4e}", f"tran {step} {stop:.4e} 0 {step}"]
     for index, mark in enumerate(marks):
         # A shell echo reaches the pipe at once, where ngspice's own output waits in its buffer
         control += [f"shell echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "delete all"]
@@ -743,8 +745,19 @@ def calibration_error(corner, band, code, ring_files=None):
     stop = REF_RISE + (FIRST_TRACKED + TRANSISTOR_PERIODS) * REF_PERIOD + REF_PERIOD / 4
     rest = static_state(corner, preset, f"static_{name}")
     files = [bench.ROOT / "cells" / "ring.sp"] if transistor else ring_files
-    bench.run(name, loop_deck(corner, files, preset, stop, lambda edge: 0.0,
-                              top_conditions(rest, transistor), data=f"{name}.txt"), minutes=60)
+    try:
+        bench.run(name, loop_deck(corner, files, preset, stop, lambda edge: 0.0,
+                                  top_conditions(rest, transistor), data=f"{name}.txt"), minutes=60)
+    except bench.BenchError as error:
+        # A held run can stop on a vanishing time step at a REF edge (27.5 ns at code 436 at
+        # typical), so it is run once more at a smaller step before the bench gives up.
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{name} stopped on a vanishing time step; running it again at a {RETRY_STEP * 1e12:g} ps step",
+              flush=True)
+        bench.run(name, loop_deck(corner, files, preset, stop, lambda edge: 0.0,
+                                  top_conditions(rest, transistor), data=f"{name}.txt", step=RETRY_STEP),
+                  minutes=90)
     data = measure.read_wrdata(bench.folder() / f"{name}.txt",
                                ["v(xana.rp)", "v(xana.rn)", "v(xana.xring.s4n)", "v(xana.xring.s4p)", "v(hold)"],
                                repeated_times="last")

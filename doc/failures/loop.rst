@@ -157,3 +157,8 @@ last 40 periods with the replaced edge within -2.5 to +4 ps, and the bench refus
 because EARLY never reached both levels. The bench now holds the behavioural loop in the final
 gear at two codes 32 apart, as it holds the transistor loop, and moves the fit by the
 difference of the two loops' zero-error codes.
+
+The first run of the behavioural loop held at code 436 at typical stopped on a vanishing time
+step at 27.5 ns, a REF falling edge, in the replica bias's cascode, where the same deck at code
+468 ran through. A held run that stops this way is run once more at a 4 ps step before the
+bench gives up.
