@@ -425,8 +425,10 @@ def power_up():
 def linearity(state, iref):
     """Span, DNL and INL of every code into the highest IDAC voltage."""
     sweeps = [(START_CODE, 0, -1), (START_CODE, CODES - 1, 1)]
+    # The fast corner's sweep falls back to gmin stepping at many codes, and ran past 20 minutes
+    # on a loaded machine, so it gets a wide time-out.
     run("dac_codes", static_deck(HIGH_LOAD, start_lines(state, "nodeset", ("xdac.",), ("vbn",)), sweeps),
-        minutes=20)
+        minutes=60)
     (down, iref_down), _ = table("codes0.txt", 2)
     (up, iref_up), _ = table("codes1.txt", 2)
     holds_reference(np.concatenate([iref_down, iref_up]), iref)
