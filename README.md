@@ -38,7 +38,8 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | Longest gap with REF held low (F5) | under 2 ns | 1.020 | 1.186 | 0.854 | retimer |
 | DAC DNL (F11) | under 0.25 LSB | 0.104 | 0.181 | 0.063 | dac |
 | DAC carry shift (F7) | at most 2 LSB-periods | 85.4 | 151.0 | 61.9 | dac, not met |
-| Quadrature error, 20 samples at typical | at most 4 ps | 1.94 to 7.62 (13 over 4), CI run before the last commit | no band reaches 3.2 GHz | 0.132 (nominal) | quad, not met |
+| npn13G2 past vce_max or vbe_max at power-up (F13) | 0 | | | 1 (replica_bias XQE1), CI run of commit e7062a1 | stress, not met |
+| Quadrature error, 20 samples at typical | at most 4 ps | 1.94 to 7.62 (13 over 4), CI run of commit e7062a1 | no band reaches 3.2 GHz | 0.132 (nominal) | quad, not met |
 | Lock time (model) | at most 10 us | LOCK never set | search fails, no band reaches 3.2 GHz | 2.375 | model |
 | Ripple jitter (model) | at most 16 ps | 0.75 | no figure | 0.82 | model |
 | Tracking bandwidth (model) | at most 1 MHz | 0.46 | no figure | 0.44 | model |
