@@ -160,14 +160,13 @@ def tracking_bandwidth_mhz(sigma_ps, slope_ps, step_lsb, tau_ns, period_ns, latc
     return float((frequencies[index - 1] + share * (frequencies[index] - frequencies[index - 1])) / 1e6)
 
 
-def sign_changes_per_window(early, window=32):
-    """Smallest number of EARLY sign changes in any run of `window` periods."""
-    early = np.asarray(early, dtype=int)
-    if early.size < window + 1:
-        raise bench.BenchError(f"fewer than {window + 1} periods of EARLY")
-    changes = (np.diff(early) != 0).astype(int)
-    sums = np.convolve(changes, np.ones(window - 1, dtype=int), mode="valid")
-    return int(sums.min())
+def early_highs_per_window(early, window=32):
+    """Fewest and most EARLY-high decisions in any run of `window` periods."""
+    early = np.asarray(early)
+    if early.size < window or not np.all((early == 0) | (early == 1)):
+        raise bench.BenchError(f"fewer than {window} periods of EARLY, or a level other than 0 and 1")
+    sums = np.convolve(early.astype(int), np.ones(window, dtype=int), mode="valid")
+    return int(sums.min()), int(sums.max())
 
 
 # Bench
@@ -227,9 +226,9 @@ def run():
     slope = edge_slope_ps(parameters["alpha"], parameters["dac_offset"], code, parameters["ref_period_ns"])
     bandwidth = tracking_bandwidth_mhz(sigma, slope, FINAL_STEP_LSB, parameters["tau_step_ns"],
                                        parameters["ref_period_ns"])
-    changes = sign_changes_per_window([period["early"] for period in periods])
+    fewest, most = early_highs_per_window([period["early"] for period in periods])
     print(f"settled at code {code:.2f}, rms error {sigma:.3f} ps about the threshold, {slope:.3f} ps a code, "
-          f"at least {changes} EARLY sign changes in 32 periods", flush=True)
+          f"EARLY high in {fewest} to {most} of any 32 periods", flush=True)
 
     # N ring edges in every period of both runs, and the ripple's shift of each edge
     for found in (clean, ripple):
@@ -238,14 +237,14 @@ def run():
     print(f"supply shift of the edges {ripple['shifts_ps'].min():+.3f} to {ripple['shifts_ps'].max():+.3f} ps "
           f"with ripple, {np.ptp(clean['shifts_ps']):.3f} ps pp without", flush=True)
     figures = {"ripple_dj_pp_ps": jitter, "track_bw_mhz": bandwidth, "detector_rms_ps": sigma,
-               "early_changes_min": changes}
+               "early_high_min": fewest, "early_high_max": most}
     if clean["lock_time_us"] is not None:
         figures = {"lock_time_us": clean["lock_time_us"], **figures}
     # A LOCK that never rose leaves lock_time_us unprinted, so its row fails as not measured
     # while the settled figures, which do not rest on LOCK, are still judged.
     if clean["lock_time_us"] is None:
         print(f"lock_time_us not measured: LOCK did not rise within {WINDOW_START_US:g} us of EN, while the loop "
-              f"tracked in the final gear with at least {changes} EARLY sign changes in 32 periods", flush=True)
+              f"tracked in the final gear with EARLY high in {fewest} to {most} of any 32 periods", flush=True)
     bench.report(figures)
 
 

@@ -177,11 +177,15 @@ bias wait.
 Lock and its loss
 ~~~~~~~~~~~~~~~~~
 
-LOCK is set at the end of a window of 32 periods in the final gear in which EARLY changed sign
-at least 8 times, the code stayed within 2 LSB of its value at the start of the window, and
-WIN was 11 in every period. Windows follow one another. A climb out of the final gear starts a
-new window and keeps LOCK. The events below clear LOCK and set LOL. LOL stays set until you
-write a one to it in STATUS.
+LOCK is set at the end of a window of 32 periods in the final gear in which WIN was 11 in
+every period and EARLY was high in at least 8 and at most 24 of the 32 decisions. Windows
+follow one another. The rule counts EARLY's levels and not its sign changes, because the
+length of the final gear's limit cycle follows the delay from a decision to the ring (about
+2.7 periods in the chip). The final gear slews 0.0375 %/us, so LOCK is acquired under a
+frequency drift of up to about 0.015 %/us. A faster drift climbs the gears, and a climb out of
+the final gear starts a new window and keeps LOCK, so LOCK stays through drift that the gears
+follow. The events below clear LOCK and set LOL. LOL stays set until you write a one to it in
+STATUS.
 
 =============================  ==============================  ==============================
 Event                          Seen                            Action
@@ -204,10 +208,19 @@ No band reaches the target     At the end of the search        Failure state, wi
                                                                FAIL set in STATUS
 =============================  ==============================  ==============================
 
+A gap of one to three missing REF edges is not a loss. Each missing edge leaves SEL open on a
+low REF, so the ring stands until the retimer's one-shot ends SEL after about 1 ns, and the
+first REF edge after the gap finds WIN at 01. The monitor shows the gap as two or more TC edges
+in the low half of REF that this edge ends. If LOCK is high, the controller then holds and
+releases the ring once, as for a loss, but keeps LOCK, the gear and the integrator, and sets no
+LOL. A gap long enough for the monitor's fourth TC edge is a lost reference.
+
 The monitor counts TC edges in two shift registers of four stages. REF high clears one and REF
 low the other, so a reference stopped at either level leaves one of them counting, and
 REF_LOST is high while either is full. A running reference clears each register every half
-period, so a register fills only if TC runs at more than six times the reference. At the top
+period, so a register fills only if TC runs at more than six times the reference. In lock TC
+rises once in each low half of REF, about five ring cycles before the replaced edge, so the
+low register's second stage, taken on the REF edge that clears it, flags missing REF edges. At the top
 of the ring's range (5.5 GHz at fast and N = 24) TC runs at 2.3 times the reference. LOCK's asynchronous clear and the gate on INJ_EN come from REF_LOST through
 a reset synchroniser on REF, so they act at once and are released on the second REF edge.
 
@@ -297,6 +310,9 @@ Model                       Behaviour
 ==========================  ===================================================================
 ``grevo_dac_model``         Passes CODE and BAND while REF is low, as the cell's latches do.
                             The tail current is I = I_mid (D_off + CODE) / (D_off + 512).
+                            For the logic bench's delay cases the latch is replaced by a
+                            transport delay, so that the current steps a set number of REF
+                            periods after the edge whose decision moved the code.
 ``grevo_ring_model``        The replica bias follows the DAC with one pole,
                             dI_r/dt = (I - I_r) / tau_step. The ring runs at
                             f = F_band (I_r / I_mid)^alpha (1 + K_vdd dV), where dV is the
@@ -312,7 +328,9 @@ Model                       Behaviour
 ``grevo_divider_model``     Counts ring cycles from the release, cycle N being the replaced
                             one. TC is high for four cycles and falls one cycle before cycle N.
                             The SEL window is half a ring period wide, centred on the expected
-                            edge of cycle N, and gated by INJ_EN. HOLD forces SEL with REF low
+                            edge of cycle N, and gated by INJ_EN. A window that finds REF low
+                            and the ring standing stays open until REF rises or the one-shot
+                            ends it 1 ns after it opened. HOLD forces SEL with REF low
                             until the next REF edge or for at most 20 ns. Window flags set as
                             the window opens and closes and cleared by TC or HOLD give WIN on
                             each REF edge: 01 before the window, 11 inside, 10 after it.
@@ -330,7 +348,8 @@ Ring                     No unknown output, and once the replica has settled the
                          between the slowest band at code 0 and the fastest at code 1023.
 Detector                 EARLY is never unknown.
 Divider and retimer      Exactly one SEL pulse a period while injecting in the window, and no
-                         unknown TC, SEL or WIN.
+                         unknown TC, SEL or WIN. A REF period more than 1.5 times the one before
+                         it lacks an edge, so its second window is not counted.
 =======================  ==========================================================================
 
 Parameters

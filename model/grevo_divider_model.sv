@@ -4,6 +4,8 @@
 module grevo_divider_model #(
     // HOLD keeps SEL high with REF low for at most this long
     parameter real HOLD_LIMIT_NS = 20.0,
+    // The one-shot ends a SEL pulse that is still high this long after it opened
+    parameter real ONE_SHOT_NS = 1.0,
     parameter real DECISION_NS = 1.0
 ) (
     input  logic       ref_clk,
@@ -54,11 +56,29 @@ module grevo_divider_model #(
     always @(negedge ring) begin
         real half_ns;
         half_ns = $realtime - rise_ns;
-        if (div_rst === 1'b0 && count == ratio_n() - 1) begin
-            window <= #(half_ns / 2.0) 1'b1;
-            window <= #(1.5 * half_ns) 1'b0;
-        end
+        if (div_rst === 1'b0 && count == ratio_n() - 1)
+            fork
+                open_window(half_ns);
+            join_none
     end
+
+    // Close it after the replaced edge, or by the one-shot
+    // A missing REF edge leaves stage 1 on a low REF, so the ring stands until a late REF edge
+    // comes or the one-shot ends SEL.
+    task automatic open_window(input real half_ns);
+        real opened_ns;
+        #(half_ns / 2.0);
+        window = 1'b1;
+        opened_ns = $realtime;
+        #(half_ns);
+        if (sel === 1'b1 && ref_clk === 1'b0 && ring === 1'b0) begin
+            while (ref_clk !== 1'b1 && $realtime < opened_ns + ONE_SHOT_NS)
+                #0.005;
+            if (ref_clk === 1'b1)
+                #(half_ns / 2.0);
+        end
+        window = 1'b0;
+    endtask
 
     // HOLD forces SEL with REF low until the next REF edge or the one-shot's limit
     int expired_token = 0;
@@ -98,15 +118,23 @@ module grevo_divider_model #(
     int windows_in_period = 0;
     logic [1:0] win_before = 2'b00;
     logic injecting_before = 1'b0;
+    real ref_rise_ns = -1.0;
+    real ref_period_ns = 0.0;
 
     always @(posedge window) if (inj_en === 1'b1) windows_in_period++;
 
     always @(posedge ref_clk) begin
         logic [1:0] sampled;
+        logic whole;
         sampled = {opened, !over};
 
         // One SEL pulse a period while injecting in the window
-        if (injecting_before && inj_en === 1'b1 && win_before == 2'b11 && sampled == 2'b11
+        // A period that lacks a REF edge holds two windows, as the retimer gives them.
+        whole = ref_period_ns == 0.0 || $realtime - ref_rise_ns < 1.5 * ref_period_ns;
+        if (ref_rise_ns >= 0.0 && whole)
+            ref_period_ns = $realtime - ref_rise_ns;
+        ref_rise_ns = $realtime;
+        if (whole && injecting_before && inj_en === 1'b1 && win_before == 2'b11 && sampled == 2'b11
             && windows_in_period != 1)
             $error("grevo_divider_model: %0d SEL pulses in a reference period", windows_in_period);
         windows_in_period = 0;

@@ -54,11 +54,38 @@ module logic_bench #(
     `include "checks.svh"
 
     // Reference, stopped on request at either level
+    // A skipped toggle keeps the reference's phase, as a missing edge does.
+    int  skip_toggles = 0;
+    real nominal_half_ns = 5.0;
+    real drift_pct_us = 0.0;
+    real drift_start_ns = 0.0;
+
     always begin
         #(ref_half_ns);
-        if (ref_running)
+        if (ref_running && skip_toggles > 0)
+            skip_toggles--;
+        else if (ref_running)
             ref_clk = ~ref_clk;
     end
+
+    // Drift the reference's frequency from a start
+    always @(ref_clk) begin
+        if (drift_pct_us != 0.0)
+            ref_half_ns = nominal_half_ns / (1.0 + drift_pct_us * 1e-2 * ($realtime - drift_start_ns) * 1e-3);
+    end
+
+    task automatic set_reference(input real ppm, input real drift);
+        nominal_half_ns = 5.0 / (1.0 + ppm * 1e-6);
+        ref_half_ns     = nominal_half_ns;
+        drift_start_ns  = $realtime;
+        drift_pct_us    = drift;
+    endtask
+
+    // Hold the drift reached and make it the nominal
+    task automatic stop_drift();
+        drift_pct_us    = 0.0;
+        nominal_half_ns = ref_half_ns;
+    endtask
 
     function automatic int ratio_n();
         case (ratio)
@@ -275,6 +302,115 @@ module logic_bench #(
         check(lol === 1'b0, "LOL not cleared by the status write");
     endtask
 
+    // Count falls of LOCK and rises of REF_LOST
+    int lock_drops = 0;
+    int lost_rises = 0;
+    always @(negedge lock) lock_drops++;
+    always @(posedge ref_lost) lost_rises++;
+
+    // Start again from EN low at a ratio
+    task automatic restart_at(input logic [1:0] r);
+        en = 1'b0;
+        repeat (3) @(posedge ref_clk);
+        write_register(CONTROL, {14'h0000, r});
+        write_register(STATUS, 16'h000a);
+    endtask
+
+    // Lock from EN at loop delays of 1, 2.7 and 5 periods and REF at -100, 0 and +100 ppm
+    task automatic lock_cases(input logic [1:0] r);
+        real delays[3] = '{1.0, 2.7, 5.0};
+        real offsets[3] = '{-100.0, 0.0, 100.0};
+        foreach (delays[d]) begin
+            foreach (offsets[o]) begin
+                restart_at(r);
+                set_reference(offsets[o], 0.0);
+                analog.dac.delay_periods = delays[d];
+                analog.dac.ref_period_ns = 2.0 * ref_half_ns;
+                enable_and_lock($sformatf("N = %0d, delay %.1f periods, REF %+.0f ppm", ratio_n_of(r), delays[d],
+                                offsets[o]));
+            end
+        end
+        analog.dac.delay_periods = 0.0;
+    endtask
+
+    // Lock under a slow drift, then keep LOCK under a fast one
+    task automatic drift_cases(input logic [1:0] r);
+        int drops;
+        restart_at(r);
+        set_reference(0.0, 0.01);
+        enable_and_lock($sformatf("N = %0d, REF drifting 0.01 %%/us", ratio_n_of(r)));
+        stop_drift();
+        repeat (50) @(posedge ref_clk);
+        for (int i = 0; i < 2; i++) begin
+            real rate;
+            rate = (i == 0) ? 0.1 : -0.1;
+            drops = lock_drops;
+            set_reference(1e6 * (5.0 / ref_half_ns - 1.0), rate);
+            repeat (300) @(posedge ref_clk);
+            stop_drift();
+            repeat (50) @(posedge ref_clk);
+            $display("logic_bench: N = %0d, REF drifting %+.1f %%/us for 3 us after lock, code %0d, gear %0d, LOCK %0d",
+                     ratio_n_of(r), rate, code, dut.gear, lock);
+            check(lock === 1'b1 && lock_drops == drops,
+                  $sformatf("N = %0d: LOCK lost under a %+.1f %%/us drift", ratio_n_of(r), rate));
+        end
+    endtask
+
+    // Drop 1 to 4 REF edges in lock
+    // Each missing edge stalls the ring for the one-shot. A gap shorter than the monitor's four
+    // TC edges realigns the ring and keeps LOCK, and a longer one is a lost reference.
+    task automatic missing_edge_cases(input logic [1:0] r);
+        for (int count = 1; count <= 4; count++) begin
+            int   drops;
+            int   periods;
+            int   resumed;
+            int   losses;
+            logic lost_seen;
+            set_reference(0.0, 0.0);
+            wait_lock(ENABLE_LIMIT, periods);
+            repeat (40) @(posedge ref_clk);
+            write_register(STATUS, 16'h0002);
+            drops = lock_drops;
+            lost_seen = 1'b0;
+            @(negedge ref_clk);
+            #0.1;
+            skip_toggles = 2 * count;
+            losses = lost_rises;
+            @(posedge ref_clk);
+            lost_seen = lost_rises != losses;
+            resumed = 0;
+            while (!(dut.state == TRACK && resumed > 1) && resumed < 100) begin
+                @(posedge ref_clk);
+                resumed++;
+            end
+            if (count < 4) begin
+                repeat (100) @(posedge ref_clk);
+                $display("logic_bench: N = %0d, %0d missing REF edges, tracking again %0d periods after REF returned, LOCK %0d, %0d drops, LOL %0d",
+                         ratio_n_of(r), count, resumed, lock, lock_drops - drops, lol);
+                check(lock === 1'b1 && lock_drops == drops && lol === 1'b0 && !lost_seen,
+                      $sformatf("N = %0d: LOCK, LOL or REF_LOST moved on %0d missing REF edges", ratio_n_of(r), count));
+            end else begin
+                wait_lock(ENABLE_LIMIT, periods);
+                $display("logic_bench: N = %0d, %0d missing REF edges, REF_LOST %0d, LOL %0d, LOCK again %0d periods after REF returned",
+                         ratio_n_of(r), count, lost_seen, lol, periods + resumed);
+                check(lock_drops == drops + 1 && lol === 1'b1 && lost_seen,
+                      $sformatf("N = %0d: %0d missing REF edges, %0d drops, LOL %0d, REF_LOST %0d", ratio_n_of(r),
+                      count, lock_drops - drops, lol, lost_seen));
+                check(lock === 1'b1, $sformatf("N = %0d: no LOCK within 10 us of %0d missing REF edges", ratio_n_of(r),
+                      count));
+            end
+        end
+        write_register(STATUS, 16'h0002);
+    endtask
+
+    function automatic int ratio_n_of(input logic [1:0] r);
+        case (r)
+            2'b00:   return 24;
+            2'b01:   return 28;
+            default: return 32;
+        endcase
+    endfunction
+
     // Count ring edges while REF is stopped, to show the ring kept running
     int ring_edges = 0;
     always @(posedge ring) ring_edges++;
@@ -398,6 +534,15 @@ module logic_bench #(
         en = 1'b0;
         repeat (2) @(posedge ref_clk);
         enable_and_lock("after the second reset");
+
+        // Lock at each ratio, loop delay and reference offset, then drift and missing edges
+        for (int r = 0; r < 3; r++) begin
+            lock_cases(2'(r));
+            drift_cases(2'(r));
+            missing_edge_cases(2'(r));
+        end
+        analog.dac.delay_periods = 0.0;
+        set_reference(0.0, 0.0);
 
         watching = 1'b0;
         check(unknown_count == 0, $sformatf("%0d unknown outputs", unknown_count));

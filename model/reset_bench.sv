@@ -7,7 +7,7 @@ module reset_bench #(
 
     localparam real REF_HALF_NS = 5.0;
     localparam real SAMPLE_NS = 2.5;
-    localparam int  OUTPUTS = 40;
+    localparam int  WATCHED = 16 + 10 + 3 + 2 + 6;
 
     logic        ref_clk = 1'b0;
     // RST_N is unknown at power-up until its driver pulls it low
@@ -37,43 +37,39 @@ module reset_bench #(
 
     always #(REF_HALF_NS) ref_clk = ~ref_clk;
 
-    // Every output bit of the controller, with its name
-    logic [OUTPUTS-1:0] outputs;
-    assign outputs = {rdata, code, band, ratio, hold, inj_en, div_rst, lock, lol, ref_lost};
-
-    function automatic string bit_name(input int index);
-        if (index >= 24) return $sformatf("rdata[%0d]", index - 24);
-        if (index >= 14) return $sformatf("code[%0d]", index - 14);
-        if (index >= 11) return $sformatf("band[%0d]", index - 11);
-        if (index >= 9)  return $sformatf("ratio[%0d]", index - 9);
-        case (index)
-            8:       return "hold";
-            7:       return "inj_en";
-            6:       return "div_rst";
-            5:       return "lock";
-            4:       return "lol";
-            3:       return "ref_lost";
-            default: return "unused";
-        endcase
-    endfunction
-
-    // Mark each bit found X or Z from the first sample in reset on
-    logic [OUTPUTS-1:0] unknown = '0;
+    // Check every output of the controller by name, from the first sample in reset on
+    // Each output bit is reported once, when it is first seen X or Z.
+    logic [WATCHED-1:0] unknown = '0;
     logic               sampling = 1'b0;
+
+    task automatic watch(input string name, input logic [15:0] value, input int width, input int first);
+        for (int i = 0; i < width; i++) begin
+            if (value[i] !== 1'b0 && value[i] !== 1'b1 && !unknown[first + i]) begin
+                unknown[first + i] = 1'b1;
+                if (width == 1)
+                    $display("reset_bench: %s is %b at %.1f ns", name, value[i], $realtime);
+                else
+                    $display("reset_bench: %s[%0d] is %b at %.1f ns", name, i, value[i], $realtime);
+            end
+        end
+    endtask
 
     always #(SAMPLE_NS) begin
         if (sampling) begin
-            for (int i = 3; i < OUTPUTS; i++) begin
-                if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !unknown[i]) begin
-                    unknown[i] = 1'b1;
-                    $display("reset_bench: %s is %b at %.1f ns", bit_name(i), outputs[i], $realtime);
-                end
-            end
+            watch("rdata", rdata, 16, 0);
+            watch("code", 16'(code), 10, 16);
+            watch("band", 16'(band), 3, 26);
+            watch("ratio", 16'(ratio), 2, 29);
+            watch("hold", 16'(hold), 1, 31);
+            watch("inj_en", 16'(inj_en), 1, 32);
+            watch("div_rst", 16'(div_rst), 1, 33);
+            watch("lock", 16'(lock), 1, 34);
+            watch("lol", 16'(lol), 1, 35);
+            watch("ref_lost", 16'(ref_lost), 1, 36);
         end
     end
 
     initial begin
-        int count;
 
         // Reset from power-up, held for three REF periods with EN low
         // Sampling starts 1 ns after RST_N falls, because the reset is asynchronous.
@@ -96,9 +92,8 @@ module reset_bench #(
         rst_n = 1'b1;
         #1000;
 
-        count = 0;
-        for (int i = 3; i < OUTPUTS; i++) if (unknown[i]) count++;
-        $display("reset_unknowns = %0d", count);
+        $display("reset_bench: %0d output bits watched", WATCHED);
+        $display("reset_unknowns = %0d", $countones(unknown));
         $finish;
     end
 

@@ -33,6 +33,7 @@ module grevo_logic #(
     logic       en_synced;
     logic       ref_present;
     logic       ref_down;
+    logic       skipped;
 
     logic [1:0] ratio_setting;
     logic       use_stored;
@@ -70,6 +71,7 @@ module grevo_logic #(
     logic [5:0] load_fraction;
     logic [2:0] load_gear;
     logic       lose;
+    logic       slipping;
     logic       lol_set;
     logic       fail_set;
     logic       found;
@@ -101,7 +103,8 @@ module grevo_logic #(
         .ref_clk (ref_clk),
         .tc      (tc),
         .rst_n   (rst_n),
-        .lost    (ref_lost)
+        .lost    (ref_lost),
+        .skipped (skipped)
     );
 
     // Bring the lost reference to REF, set at once and cleared on the second REF edge
@@ -157,6 +160,8 @@ module grevo_logic #(
         .en              (en_synced),
         .restart         (restart),
         .ref_down        (ref_down),
+        .skipped         (skipped),
+        .locked          (lock),
         .ratio_setting   (ratio_setting),
         .use_preset      (use_preset),
         .use_stored      (use_stored),
@@ -189,6 +194,7 @@ module grevo_logic #(
         .load_fraction   (load_fraction),
         .load_gear       (load_gear),
         .lose            (lose),
+        .slipping        (slipping),
         .lol_set         (lol_set),
         .fail_set        (fail_set),
         .found           (found)
@@ -231,11 +237,11 @@ module grevo_logic #(
         .clk        (ref_clk),
         .rst_n      (ref_present),
         .active     (tracking),
+        .keep       (slipping),
         .final_gear (gear == GEAR_FINAL),
         .lose       (lose),
         .early      (early),
         .win        (win),
-        .code       (track_code),
         .lock       (lock)
     );
 

@@ -6,7 +6,8 @@ module grevo_monitor #(
     input  logic ref_clk,
     input  logic tc,
     input  logic rst_n,
-    output logic lost
+    output logic lost,
+    output logic skipped
 );
 
     logic [MISSING-1:0] while_high;
@@ -39,5 +40,17 @@ module grevo_monitor #(
     // A clear that is already low when simulation starts gives no edge, so a counter stays
     // unknown until the first TC edge. The gate keeps LOST known in reset without it.
     assign lost = rst_n && (while_high[MISSING-1] || while_low[MISSING-1]);
+
+    // Flag missing REF edges
+    // In lock TC rises once in each low half of REF, so two or more TC edges in the low half
+    // that a REF edge ends mean that REF edges were missing, and fewer than four that the gap
+    // was too short to count as a lost reference. The clear on that same edge acts through
+    // nonblocking assignments, so the flag takes the count before it.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            skipped <= 1'b0;
+        else
+            skipped <= while_low[1];
+    end
 
 endmodule

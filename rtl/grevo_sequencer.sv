@@ -8,6 +8,8 @@ module grevo_sequencer #(
     input  logic       en,
     input  logic       restart,
     input  logic       ref_down,
+    input  logic       skipped,
+    input  logic       locked,
 
     input  logic [1:0] ratio_setting,
     input  logic       use_preset,
@@ -44,6 +46,7 @@ module grevo_sequencer #(
     output logic [5:0] load_fraction,
     output logic [2:0] load_gear,
     output logic       lose,
+    output logic       slipping,
     output logic       lol_set,
     output logic       fail_set,
     output logic       found
@@ -70,6 +73,7 @@ module grevo_sequencer #(
     logic                  settle_count;
     logic                  resume;
     logic                  regear;
+    logic                  slip;
 
     logic                  begin_run;
     logic                  align;
@@ -100,6 +104,7 @@ module grevo_sequencer #(
         load_fraction = fraction;
         load_gear     = GEAR_COARSE;
         lose          = 1'b0;
+        slip          = 1'b0;
         fail_set      = 1'b0;
         found         = 1'b0;
 
@@ -154,11 +159,17 @@ module grevo_sequencer #(
                 SETTLE: if (settle_count) next = TRACK;
 
                 // Search again at a rail, realign when WIN leaves the window
+                // Each missing REF edge stalls the ring for the one-shot's 1 ns. After a gap
+                // that the monitor does not count as a lost reference, the realignment keeps
+                // LOCK and the gear.
                 TRACK: begin
                     if (rail) begin
                         lose         = 1'b1;
                         next         = SEARCH;
                         search_start = 1'b1;
+                    end else if (window_left && skipped && locked) begin
+                        slip  = 1'b1;
+                        align = 1'b1;
                     end else if (window_left) begin
                         lose  = 1'b1;
                         align = 1'b1;
@@ -213,6 +224,7 @@ module grevo_sequencer #(
             settle_count <= 1'b0;
             resume       <= 1'b0;
             regear       <= 1'b0;
+            slipping     <= 1'b0;
             ratio        <= 2'b10;
             band         <= 3'd4;
             hold         <= 1'b0;
@@ -223,7 +235,8 @@ module grevo_sequencer #(
             band         <= next_band;
             bias_count   <= (state == BIAS) ? bias_count + 1'b1 : '0;
             settle_count <= state == SETTLE;
-            regear       <= align && !load;
+            regear       <= align && !load && !slip;
+            slipping     <= (slip || slipping) && (next == ALIGN || next == SETTLE);
             hold         <= align;
             div_rst      <= align;
             inj_en       <= next == SETTLE || next == TRACK;

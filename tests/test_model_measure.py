@@ -115,13 +115,19 @@ def test_tracking_bandwidth_rejects_garbled_input():
             model.tracking_bandwidth_mhz(*arguments)
 
 
-def test_sign_changes_take_the_worst_window():
+def test_early_highs_take_the_fewest_and_most_in_any_window():
     early = [0, 1] * 20 + [0] * 40
-    assert model.sign_changes_per_window(early) == 0
-    assert model.sign_changes_per_window(early[::-1]) == 0
-    assert model.sign_changes_per_window([0, 0, 1, 1] * 20) == 15
+    assert model.early_highs_per_window(early) == (0, 16)
+    assert model.early_highs_per_window(early[::-1]) == (0, 16)
+    assert model.early_highs_per_window([1] * 40 + [0, 0, 0, 1] * 10) == (8, 32)
+    assert model.early_highs_per_window([0, 0, 0, 1] * 10 + [1] * 40) == (8, 32)
+
+
+def test_early_highs_reject_short_or_garbled_input():
     with pytest.raises(grevo_bench.BenchError):
-        model.sign_changes_per_window([0, 1] * 10)
+        model.early_highs_per_window([0, 1] * 15)
+    with pytest.raises(grevo_bench.BenchError):
+        model.early_highs_per_window([0, 1] * 20 + [2])
 
 
 # Log of a model run

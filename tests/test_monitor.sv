@@ -11,18 +11,41 @@ module test_monitor;
     logic tc_running = 1'b1;
     logic rst_n = 1'b1;
     logic lost;
+    logic skipped;
+    logic tc_locked = 1'b0;
+    logic use_locked = 1'b0;
+    int   skip_toggles = 0;
 
     real  tc_period = 10.0;
     real  tc_jitter = 0.0;
     int   lost_rises = 0;
     int   tc_since_ref = 0;
 
-    grevo_monitor dut (.*);
+    grevo_monitor dut (.ref_clk, .tc(use_locked ? tc_locked : tc), .rst_n, .lost, .skipped);
 
     `include "checks.svh"
 
     // Reference and terminal count
-    always #(REF_HALF) if (ref_running) ref_clk = ~ref_clk;
+    // A skipped toggle keeps REF's phase, as a missing edge does
+    always #(REF_HALF) begin
+        if (ref_running && skip_toggles > 0)
+            skip_toggles--;
+        else if (ref_running)
+            ref_clk = ~ref_clk;
+    end
+
+    // TC of a locked loop, rising 1.5 ns before each REF rising edge
+    initial begin
+        wait (use_locked);
+        @(posedge ref_clk);
+        #(2.0 * REF_HALF - 1.5);
+        forever begin
+            tc_locked = 1'b1;
+            #4.0;
+            tc_locked = 1'b0;
+            #6.0;
+        end
+    end
 
     always begin
         #(tc_period / 2.0 + tc_jitter * ($urandom_range(1000) / 1000.0 - 0.5));
@@ -74,6 +97,29 @@ module test_monitor;
         @(ref_clk);
         #0.001;
         check(lost === 1'b0, "LOST not cleared by the first REF edge");
+    endtask
+
+    // Drop REF rising edges in a locked loop and watch the flags
+    task automatic drop_edges(input int count);
+        int flagged;
+        int lost_count;
+        flagged = 0;
+        lost_count = lost_rises;
+        repeat (5) @(posedge ref_clk);
+        @(negedge ref_clk);
+        #1;
+        skip_toggles = 2 * count;
+        repeat (6) begin
+            @(posedge ref_clk);
+            #0.5;
+            if (skipped === 1'b1)
+                flagged++;
+        end
+        $display("test_monitor: %0d REF edges dropped, skipped flagged %0d times, lost %0d times", count, flagged,
+                 lost_rises - lost_count);
+        check(flagged == 1, $sformatf("skipped flagged %0d times for %0d missing edges", flagged, count));
+        check((lost_rises - lost_count) == (count >= 3 ? 1 : 0),
+              $sformatf("LOST raised %0d times for %0d missing edges", lost_rises - lost_count, count));
     endtask
 
     initial begin
@@ -133,6 +179,20 @@ module test_monitor;
         check(tc_since_ref >= 4, "LOST not raised again after reset");
         ref_running = 1'b1;
         run_free(10.0, 0.0, 100);
+
+        // Missing REF edges with TC locked to REF
+        use_locked = 1'b1;
+        repeat (50) begin
+            @(posedge ref_clk);
+            #0.5;
+            check(skipped === 1'b0, "skipped flagged with REF running");
+        end
+        drop_edges(1);
+        drop_edges(2);
+        drop_edges(3);
+        drop_edges(1);
+        drop_edges(4);
+        use_locked = 1'b0;
 
         $display("test_monitor: %0d passed, %0d failed", passed, failed);
         if (failed == 0)
