@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/grevo.toml
 
-.PHONY: all setup rtl test loop settle loop-long ring signoff pending plots clean
+.PHONY: all setup rtl test loop loop-long ring signoff pending plots clean
 
 all: rtl
 
@@ -29,13 +29,9 @@ test: setup rtl
 
 CORNER ?= typical
 
-# Ten periods of the closed loop on transistors from the recorded settling run (about 20 minutes)
+# Whole loop bench at one corner: the ring's fit, the held runs and the transistor run (about an hour)
 loop: setup rtl
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/long.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
-
-# Settling run on the behavioural ring; rewrites the corner's entry of benches/loop_start.toml (over an hour)
-settle: setup rtl
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/long.toml settle --corner $(CORNER) --out build/signoff/settle-$(CORNER)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
 # Whole closed loop on transistors from the supply ramp, printing its figures (about two hours)
 loop-long: setup rtl

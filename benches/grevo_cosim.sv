@@ -5,7 +5,7 @@
 // ascending ranges keep the bits in the order of the SPICE netlist.
 module grevo_cosim (
     input  logic [0:27] din,
-    output logic [0:26] dout
+    output logic [0:27] dout
 );
 
     logic [0:27] inputs;
@@ -22,6 +22,7 @@ module grevo_cosim (
     logic       inj_en;
     logic       div_rst;
     logic       tracking;
+    logic       lock;
 
     // Read an unknown input as low
     // An adc_bridge drives X while its input is between in_low and in_high, and 0 to X to 1
@@ -48,7 +49,8 @@ module grevo_cosim (
         .inj_en          (inj_en),
         .div_rst         (div_rst),
         .gear            (gear),
-        .tracking        (tracking)
+        .tracking        (tracking),
+        .lock            (lock)
     );
 
     // Map the buses in netlist order
@@ -77,5 +79,6 @@ module grevo_cosim (
     assign dout[15] = hold;
     assign dout[16] = inj_en;
     assign dout[17] = div_rst;
+    assign dout[27] = lock;
 
 endmodule

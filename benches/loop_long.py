@@ -220,9 +220,9 @@ cqn ckqn 0 50f
 aclk [ref arst aen early win0 win1 {' '.join(f'apc{i}' for i in range(10))} {' '.join(f'apb{i}' for i in range(3))} {fixed}]
 + [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band} {fixed_digital}] to_digital
 actl [dclk drst den dearly dwin0 dwin1 {preset_code} {preset_band} {fixed_digital}]
-+ [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2 {fraction_queue}] controller
-aout [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2 {fraction_queue}]
-+ [{driven} gear0 gear1 gear2 {fraction}] to_analog
++ [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2 {fraction_queue} qlock] controller
+aout [qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qb0 qb1 qb2 qr0 qr1 qhold qinj qrst qg0 qg1 qg2 {fraction_queue} qlock]
++ [{driven} gear0 gear1 gear2 {fraction} lock] to_analog
 
 * fraction and gear presets at zero, the coarse gear
 vfixed fixed 0 0

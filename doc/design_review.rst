@@ -365,3 +365,47 @@ Findings of the plan's revision
      - moderate
      - ref_buffer budgets 4.5 mW and measures the replica loop with the copy attached.
      - Not built yet, comes with L5 (``l5_reference_copy_stage``).
+
+Findings of the third landing's review
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The lock flag counted EARLY's sign changes, whose rate follows the loop's delay. At
+       about 2.7 periods from decision to ring the final gear's limit cycle lasts about 10
+       periods, so LOCK never rose at typical or at N = 32.
+     - serious
+     - LOCK rises after 32 final-gear periods with WIN inside the window every time and EARLY
+       high in 8 to 24 of them. No sign changes and no code test.
+     - ``test_lock`` (8, 7, 24 and 25 high decisions, spread and in one run, WIN out at the
+       first, a middle and the last period). Logic bench: lock from EN at N = 24, 28 and 32
+       with loop delays of 1, 2.7 and 5 periods and REF at -100, 0 and +100 ppm (27 cases),
+       lock under a 0.01 %/us drift and LOCK kept under +0.1 and -0.1 %/us after lock, at
+       each ratio. Model bench ``lock_time_us`` at typical and fast.
+   * - R9
+     - The reset test took 40 bits from a 37-bit vector from index 3, so LOCK, LOL and
+       REF_LOST were never sampled and the rest were reported under wrong names.
+     - serious
+     - Check each output by name.
+     - ``model/reset_bench.sv`` watches each output by name (37 bits).
+       ``tests/test_reset_bench.py`` breaks the reset of LOCK, of LOL and of the monitor in a
+       copy of the RTL, and each must be reported by name. The planted fault
+       ``lock_reset_dropped`` is caught as ``lock is x``.
+   * - R10
+     - One missing REF edge made the divider model report two SEL pulses in a period and stop
+       the bench. Two missing edges held LOCK low for 66 periods.
+     - moderate
+     - The divider model ends a SEL pulse that finds REF low with the one-shot, and a period
+       that lacks an edge is not counted. A gap of one to three missing edges realigns the
+       ring with LOCK kept.
+     - Logic bench with 1, 2, 3 and 4 missing edges after lock at each ratio: 1 to 3 keep
+       LOCK and set no LOL, 4 raise REF_LOST and relock (periods printed). ``test_monitor``
+       drops 1 to 4 edges with TC locked to REF.

@@ -21,7 +21,8 @@ module grevo_controller #(
     output logic       inj_en,
     output logic       div_rst,
     output logic [2:0] gear,
-    output logic       tracking
+    output logic       tracking,
+    output logic       lock
 );
 
     typedef enum logic [1:0] {
@@ -103,6 +104,19 @@ module grevo_controller #(
         .code          (code),
         .fraction      (fraction),
         .gear          (gear)
+    );
+
+    // Raise LOCK by the product's rule
+    grevo_lock lock_detector (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .active     (tracking && en),
+        .keep       (1'b0),
+        .final_gear (gear == 3'd6),
+        .lose       (1'b0),
+        .early      (early),
+        .win        (win),
+        .lock       (lock)
     );
 
 endmodule

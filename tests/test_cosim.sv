@@ -11,7 +11,7 @@ module test_cosim;
 
     logic [0:27] din;
     logic [1:27] pins;
-    logic [0:26] dout;
+    logic [0:27] dout;
     logic        clk = 1'b0;
     logic        clk_seen;
 
@@ -110,6 +110,17 @@ module test_cosim;
               $sformatf("code %h and fraction %0d after one step up in the final gear", code_out(),
               fraction_out()));
         check(^dout !== 1'bx, "unknown output");
+
+        // Raise LOCK on the last output after balanced decisions inside the window
+        check(dout[27] === 1'b0, "LOCK high before a whole window");
+        pins[5] = 1'b1;
+        pins[4] = 1'b1;
+        for (int p = 0; p < 70; p++) begin
+            pins[3] = 1'(p % 2);
+            @(posedge clk_seen);
+        end
+        #200;
+        check(dout[27] === 1'b1, "LOCK not on the last output after 70 balanced periods");
 
         $display("test_cosim: %0d passed, %0d failed", passed, failed);
         if (failed == 0)

@@ -95,61 +95,90 @@ def test_initial_conditions_map_the_bias_into_the_top():
 def test_corrections_opposing_the_error_pass():
     errors = np.array([5, 6, -4, -5, 7, -6, 5, 4]) * 1e-12
     codes = [440, 441, 442, 441, 440, 441, 440, 441]
-    assert loop.check_corrections(codes, errors, 3e-12) == 7
+    assert loop.check_corrections(codes, errors, 0.0, 3e-12) == 7
 
 
 def test_a_correction_of_the_wrong_sign_fails():
     errors = np.array([5, 6, -4, -5]) * 1e-12
     with pytest.raises(grevo_bench.BenchError, match="moved by -1"):
-        loop.check_corrections([440, 439, 439, 438], errors, 3e-12)
+        loop.check_corrections([440, 439, 439, 438], errors, 0.0, 3e-12)
     with pytest.raises(grevo_bench.BenchError, match="moved by 1"):
-        loop.check_corrections([440, 440, 440, 441], errors, 3e-12)
+        loop.check_corrections([440, 441, 441, 442], errors, 0.0, 3e-12)
 
 
-def test_a_code_that_never_moves_or_a_short_list_fails():
+def test_corrections_are_judged_from_the_offset():
+    errors = np.array([2, 6, 2, 6]) * 1e-12
+    assert loop.check_corrections([440, 439, 440, 439], errors, 4e-12, 1.2e-12) == 3
+    with pytest.raises(grevo_bench.BenchError, match="moved by -1"):
+        loop.check_corrections([440, 439, 440, 439], errors, 0.0, 1.2e-12)
+
+
+def test_too_few_changes_or_a_short_list_fails():
     errors = np.array([5, 6, -4, -5]) * 1e-12
-    with pytest.raises(grevo_bench.BenchError, match="did not change"):
-        loop.check_corrections([440] * 4, errors, 3e-12)
+    with pytest.raises(grevo_bench.BenchError, match="changed 0 times"):
+        loop.check_corrections([440] * 4, errors, 0.0, 3e-12)
+    with pytest.raises(grevo_bench.BenchError, match="changed 1 times"):
+        loop.check_corrections([440, 440, 440, 439], errors, 0.0, 3e-12)
     with pytest.raises(grevo_bench.BenchError):
-        loop.check_corrections([440, 441], errors, 3e-12)
+        loop.check_corrections([440, 441], errors, 0.0, 3e-12)
 
 
-def test_a_change_inside_the_dead_zone_passes_either_way():
+def test_a_change_inside_the_dead_band_passes_either_way():
     errors = np.array([1, -1, 5]) * 1e-12
-    assert loop.check_corrections([440, 439, 440], errors, 3e-12) == 2
+    assert loop.check_corrections([440, 439, 440], errors, 0.0, 3e-12) == 2
 
 
-def test_zero_error_code_known_answer_in_either_order():
-    assert loop.zero_error_code([(452, 9.6e-12), (460, -8.0e-12)]) == pytest.approx(452 + 8 * 9.6 / 17.6)
-    assert loop.zero_error_code([(460, -8.0e-12), (452, 9.6e-12)]) == pytest.approx(452 + 8 * 9.6 / 17.6)
-    assert loop.zero_error_code([(452, 20e-12), (460, 10e-12)]) == pytest.approx(468)
+def test_ring_slope_from_codes_held_a_whole_period():
+    # The edge after two equal codes counts for that code: edges 2 and 6 for 452, edge 4 for 453
+    codes = [452, 452, 453, 453, 452, 452, 453, 453]
+    errors = np.array([1, 5, 3.0, 9, 0.6, -4, 3.2, 7]) * 1e-12
+    assert loop.ring_slope(codes, errors) == pytest.approx(-2.5e-12, abs=1e-16)
+    swapped = [905 - code for code in codes]
+    assert loop.ring_slope(swapped, errors) == pytest.approx(2.5e-12, abs=1e-16)
 
 
-def test_zero_error_code_rejects_a_rising_error_or_a_far_crossing():
+def test_ring_slope_needs_two_held_codes():
     with pytest.raises(grevo_bench.BenchError):
-        loop.zero_error_code([(452, -5e-12), (460, 5e-12)])
+        loop.ring_slope([452, 453, 452, 453], np.array([1, -1, 1, -1]) * 1e-12)
     with pytest.raises(grevo_bench.BenchError):
-        loop.zero_error_code([(452, 30e-12), (460, 25e-12)])
+        loop.ring_slope([452, 452, 452, 452], np.array([1, -1, 1, -1]) * 1e-12)
     with pytest.raises(grevo_bench.BenchError):
-        loop.zero_error_code([(452, float("nan")), (460, 5e-12)])
+        loop.ring_slope([452, 452, 453, 453], np.array([1, float("nan"), 1, -1]) * 1e-12)
 
 
-def test_scale_band_moves_the_lock_code():
-    line = lambda code: TARGET * (1 + 2.25e-4 * (code - 440))
-    table = {(1, 416): (line(416), 3.5e-3), (1, 464): (line(464), 3.6e-3), (2, 512): (2.9e9, 3.6e-3)}
-    scaled = loop.scale_band(table, 1, 440, 444)
-    assert loop.refine([(code, hz) for (band, code), (hz, _) in scaled.items() if band == 1]) == \
-        pytest.approx(444, abs=0.01)
-    assert scaled[2, 512] == table[2, 512]
-    assert scaled[1, 416][1] == 3.5e-3
-    with pytest.raises(grevo_bench.BenchError):
-        loop.scale_band(table, 1, 440, 500)
+def test_check_slope_takes_a_factor_of_two():
+    loop.check_slope(-2.4e-12)
+    loop.check_slope(-1.3e-12)
+    loop.check_slope(-4.7e-12)
+    for slope in (-1.1e-12, -4.9e-12, 2.4e-12, 0.0, float("nan")):
+        with pytest.raises(grevo_bench.BenchError):
+            loop.check_slope(slope)
 
 
-def test_fitted_lock_target_moves_by_the_loops_difference():
-    # A behavioural loop that locks 23.4 LSB above the transistor loop needs a fit 23.4 LSB faster
-    assert loop.fitted_lock_target(452.03, 452.58, 475.98) == pytest.approx(428.63, abs=1e-9)
-    # and one that locks below it a slower fit
-    assert loop.fitted_lock_target(452.03, 452.58, 440.58) == pytest.approx(464.03, abs=1e-9)
-    # equal loops keep the fit where it is
-    assert loop.fitted_lock_target(452.03, 452.58, 452.58) == pytest.approx(452.03, abs=1e-9)
+def test_majority_of_odd_known_decisions():
+    assert loop.majority([1, 0, 1]) == 1
+    assert loop.majority([0, 1, 0]) == 0
+    assert loop.majority([0, 0, 1, 1, 1]) == 1
+    for levels in ([1, 0], [1, -1, 0], [], [1, 2, 0]):
+        with pytest.raises(grevo_bench.BenchError):
+            loop.majority(levels)
+
+
+def test_dither_pair_needs_adjacent_codes_slow_then_fast():
+    assert loop.dither_pair({452: (0, 3e-12), 453: (1, -1e-12)}) == (452, 453)
+    assert loop.dither_pair({453: (1, -1e-12), 452: (0, 3e-12)}) == (452, 453)
+    assert loop.dither_pair({452: (1, -1e-12), 453: (0, 3e-12)}) is None
+    assert loop.dither_pair({452: (0, 3e-12), 454: (1, -1e-12)}) is None
+    assert loop.dither_pair({450: (0, 9e-12), 451: (0, 6e-12), 452: (0, 3e-12), 453: (1, -1e-12)}) == (452, 453)
+
+
+def test_next_codes_start_at_the_estimate_and_follow_the_errors():
+    assert loop.next_codes({}, 452.7) == [452, 453]
+    # Both slow, 6 ps late at 453: about 2.5 LSB more
+    assert loop.next_codes({452: (0, 8.4e-12), 453: (0, 6.0e-12)}, 452.7) == [455, 456]
+    # Both fast, 4.8 ps early at 420: 2 LSB less
+    assert loop.next_codes({420: (1, -4.8e-12), 421: (1, -7.2e-12)}, 420.0) == [418, 419]
+    # Slow and fast apart: between them
+    assert loop.next_codes({450: (0, 5e-12), 456: (1, -9e-12)}, 452.0) == [453, 454]
+    assert loop.next_codes({452: (0, 5e-12), 454: (1, -1e-12)}, 452.0) == [453]
+    assert loop.next_codes({1023: (0, 5e-12)}, 1023.0) == []
