@@ -47,9 +47,11 @@ START_OFFSET_LSB = 16
 
 # Held runs find the dither pair: the code is held in the final gear from the middle of its
 # fraction, so that 32 decisions are needed to leave it, and EARLY's majority over the last
-# HELD_MEASURED of HELD_PERIODS tracked edges tells on which side of lock the code lies.
-HELD_PERIODS = 4
-HELD_MEASURED = 3
+# HELD_MEASURED of HELD_PERIODS tracked edges tells on which side of lock the code lies. The
+# replaced edge rings after the release, halving each period from about 27 ps, so the first
+# three tracked edges are not judged.
+HELD_PERIODS = 8
+HELD_MEASURED = 5
 HELD_FRACTION = 32
 HELD_ROUNDS = 3
 # The replaced edge moves by about -2.4 ps for one LSB once a change reaches the ring.
@@ -57,8 +59,8 @@ LSB_SHIFT = -2.4e-12
 
 # The transistor run starts at the lower code of the pair with its fraction one step short of
 # the upper code, so that the code dithers from the first decisions, and is judged on its last
-# MEASURED periods.
-TRANSISTOR_PERIODS = 18
+# MEASURED periods, after four more in which the ringing of the release dies away.
+TRANSISTOR_PERIODS = 20
 MEASURED = 16
 FRACTION_TOP = 63
 LEAST_CHANGES = 2
@@ -442,14 +444,11 @@ def top_conditions(state, transistor_ring):
     return "\n".join(lines)
 
 
-def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt", step=None):
-    """The analog top around the controller in d_cosim, with the bias started from its settled
-    state at the preset and the controller in reset.
-
-    preset holds band, code, fraction and gear for the controller's preset pins.
-    """
-    root = bench.ROOT
-    vvp = root / "build" / "rtl" / "grevo_cosim.vvp"
+def controller_block(corner, preset, window_from):
+    """The controller in d_cosim with its reset, enable and preset pins, reading EARLY and the
+    window flags from the nodes named by window_from, and driving the analog pins through
+    500 ohm."""
+    vvp = bench.ROOT / "build" / "rtl" / "grevo_cosim.vvp"
     if not vvp.exists():
         raise bench.BenchError(f"{vvp} is missing; run make rtl")
     vddd = corner["vddd"]
@@ -457,52 +456,21 @@ def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt"
             "pf": bits(preset["fraction"], 6), "pg": bits(preset["gear"], 3)}
     sources = "\n".join(f"v{name}{bit} a{name}{bit} 0 {value * vddd}"
                         for name, values in pins.items() for bit, value in enumerate(values))
-    inputs = ["ref", "arst", "aen", "early", "win0", "win1"] + [f"a{name}{bit}" for name, values in pins.items()
-                                                                  for bit in range(len(values))]
+    inputs = ["ref", "arst", "aen", "early", *window_from] + [f"a{name}{bit}" for name, values in pins.items()
+                                                             for bit in range(len(values))]
     digital = ["d" + name for name in inputs]
     outputs = [f"c{bit}" for bit in range(10)] + [f"b{bit}" for bit in range(3)] + ["ratio0", "ratio1", "hold",
                                                                                     "inj_en", "div_rst"]
     driven = [f"d_{pin}" for pin in outputs] + ["gear0", "gear1", "gear2"] + [f"f{bit}" for bit in range(6)] + ["lock"]
     queue = [f"q{index}" for index in range(len(driven))]
     drivers = "\n".join(f"rdrive_{pin} d_{pin} {pin} 500" for pin in outputs)
-    includes = "\n".join(f'.include "{path}"' for path in ring_files)
-    marks = sorted(set(np.arange(50e-9, stop, 50e-9).round(12)))
-    step = STEP if step is None else step
-    control = [f"tran {step} {stop:.4e} 0 {step}"] if not marks else \
-        [f"stop when time > {marks[0]:.4e}", f"tran {step} {stop:.4e} 0 {step}"]
-    for index, mark in enumerate(marks):
-        # A shell echo reaches the pipe at once, where ngspice's own output waits in its buffer
-        control += [f"shell echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "delete all"]
-        if index + 1 < len(marks):
-            control.append(f"stop when time > {marks[index + 1]:.4e}")
-        control.append("resume")
-    vectors = " ".join(SAVED.values())
     return f"""
-{includes}
-.include "{root / 'cells' / 'grevo.sp'}"
-
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-
-* reference
-{reference_source(edges_shift, stop)}
-
 * controller reset, then enable after the preset has reached the DAC
 vrst arst 0 pwl(0 0 {RESET_END * 1e9:.3f}n 0 {RESET_END * 1e9 + 0.05:.3f}n {{vddd}})
 ven aen 0 pwl(0 0 {ENABLE * 1e9:.3f}n 0 {ENABLE * 1e9 + 0.05:.3f}n {{vddd}})
 
 * preset pins of the register block
 {sources}
-
-{TOP}
-* every node from the analog top at rest at the preset
-{ic}
-
-* Under trap the detector's and dividers' latches, regenerating in a few ps, stop the run on a
-* vanishing time step within three periods of the release, and Gear alone still stopped at a
-* REF falling edge at one code of four. A 1 nS shunt on every node, under 1e-5 of any bias
-* current, gives the nodes that float between switched devices a path, and the run passes.
-.option method=gear rshunt=1e9
 
 * controller in d_cosim with 50 ps bridges
 .model to_digital adc_bridge(in_low={{0.3*vddd}} in_high={{0.7*vddd}} rise_delay=50p fall_delay=50p)
@@ -517,15 +485,344 @@ aout [{' '.join(queue)}]
 
 * output resistance of the controller's cells
 {drivers}
+"""
+
+
+def transient(stop, step, vectors, data, longest=None):
+    """A transient that prints its progress every 50 ns and writes the vectors to data."""
+    longest = step if longest is None else longest
+    marks = sorted(set(np.arange(50e-9, stop, 50e-9).round(12)))
+    control = [f"tran {step} {stop:.4e} 0 {longest}"] if not marks else \
+        [f"stop when time > {marks[0]:.4e}", f"tran {step} {stop:.4e} 0 {longest}"]
+    for index, mark in enumerate(marks):
+        # A shell echo reaches the pipe at once, where ngspice's own output waits in its buffer
+        control += [f"shell echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "delete all"]
+        if index + 1 < len(marks):
+            control.append(f"stop when time > {marks[index + 1]:.4e}")
+        control.append("resume")
+    return "\n".join([f"save {vectors}", *control, "set wr_singlescale", "set wr_vecnames",
+                      f"wrdata {data} {vectors}"])
+
+
+# Under trap the detector's and dividers' latches, regenerating in a few ps, stop the run on a
+# vanishing time step within three periods of the release, and Gear alone still stopped at a
+# REF falling edge at one code of four. A 1 nS shunt on every node, under 1e-5 of any bias
+# current, gives the nodes that float between switched devices a path, and the run passes.
+SOLVER = ".option method=gear rshunt=1e9"
+
+
+def loop_deck(corner, ring_files, preset, stop, edges_shift, ic, data="loop.txt", step=None):
+    """The analog top around the controller in d_cosim, with the bias started from its settled
+    state at the preset and the controller in reset.
+
+    preset holds band, code, fraction and gear for the controller's preset pins.
+    """
+    includes = "\n".join(f'.include "{path}"' for path in ring_files)
+    step = STEP if step is None else step
+    return f"""
+{includes}
+.include "{bench.ROOT / 'cells' / 'grevo.sp'}"
+
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+
+* reference
+{reference_source(edges_shift, stop)}
+{controller_block(corner, preset, ["win0", "win1"])}
+{TOP}
+* every node from the analog top at rest at the preset
+{ic}
+
+{SOLVER}
 
 .control
-save {vectors}
-{chr(10).join(control)}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {vectors}
+{transient(stop, step, " ".join(SAVED.values()), data)}
 .endc
 """
+
+
+# Step 2: the settling run on the behavioural ring and dividers
+
+# From 16 LSB off the final gear comes about 57 periods after the release and LOCK 32 or more
+# later, and the run ends 8 periods or more after LOCK.
+SETTLE_PERIODS = 110
+# LOCK must rise this many periods before the settling run ends
+AFTER_LOCK = 8
+# The reference steps by a quarter ring period on this edge
+PHASE_STEP_EDGE = 4
+# The behavioural tap is shown this long either side of each REF edge
+MASK_HALF = 0.6e-9
+MASK_EDGE = 100e-12
+# Each injection pulls the behavioural ring's phase over this span after the REF edge
+PULSE_START = 100e-12
+PULSE_LENGTH = 150e-12
+SETTLE_LONGEST_STEP = 200e-12
+# The step is held at STEP from before each clock edge until the detector has decided
+GRID_BEFORE = 0.2e-9
+GRID_AFTER = 0.3e-9
+SETTLE_SAVED = {
+    "t4p": "v(t4p)", "t4n": "v(t4n)", "cp": "v(cp)", "cn": "v(cn)", "early": "v(early)", "hold": "v(hold)",
+    "inj_en": "v(inj_en)", "lock": "v(lock)", "win0": "v(win0)", "win1": "v(win1)",
+    "gear0": "v(gear0)", "gear1": "v(gear1)", "gear2": "v(gear2)",
+    **{f"c{index}": f"v(c{index})" for index in range(10)},
+    **{f"f{index}": f"v(f{index})" for index in range(6)},
+    "err": "v(xosc.err)", "target": "v(target)",
+}
+
+SETTLE_TOP = """
+* tail DAC and the reference path as cells
+xdac ref c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 b0 b1 b2 idac iref vbn bh0 bh1 bh2 vdda vddd 0 tail_dac
+xref ref rp rn vbn vdda vddd 0 ref_buffer
+xclk rp rn cp cn vbn vdda 0 tap_buffer
+
+* behavioural ring and dividers on the replica bias
+xosc rp rn t4p t4n idac iref bh0 bh1 bh2 vbn hold inj_en win0 win1 ramp mask target pulse ref vdda vddd 0
++ ring_phase
+
+* detector on the stage 4 tap
+xpd t4p t4n cp cn early vbn vdda vddd 0 bbpd
+
+* wire load, as in the analog top
+xcw1 rp 0 cparasitic c=8f
+xcw2 rn 0 cparasitic c=8f
+xcw3 cp 0 cparasitic c=4f
+xcw4 cn 0 cparasitic c=4f
+xcw16 t4p 0 cparasitic c=4f
+xcw17 t4n 0 cparasitic c=4f
+"""
+# Nodes of the settling top that a static power-up gives the run as initial conditions
+SETTLE_STATE = ("xdac.", "xref.", "xclk.", "xosc.", "xpd.", "rp", "rn", "cp", "cn", "t4p", "t4n", "idac", "iref",
+                "vbn", "bh0", "bh1", "bh2", "early")
+
+
+def clock_delay_deck(ic, code, band):
+    """The reference path alone from the bias state: REF through ref_buffer and the detector's
+    clock buffer, loaded as in the analog top."""
+    codes = " ".join(f"c{bit}" for bit in range(10))
+    pins = [f"vc{bit} c{bit} 0 {{{value}*vddd}}" for bit, value in enumerate(bits(code, 10))]
+    pins += [f"vb{bit} b{bit} 0 {{{value}*vddd}}" for bit, value in enumerate(bits(band, 3))]
+    return f"""
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vrefsrc refsrc 0 pwl(0 0 2n 0 2.05n {{vddd}})
+rref refsrc ref 100
+{chr(10).join(pins)}
+xdac ref {codes} b0 b1 b2 idac iref vbn bh0 bh1 bh2 vdda vddd 0 tail_dac
+xbias idac iref vtail vp vlow vdda 0 replica_bias
+xsense vtail vp isense vdda 0 ring_sense
+xref ref rp rn vbn vdda vddd 0 ref_buffer
+xclk rp rn cp cn vbn vdda 0 tap_buffer
+xpd cp cn cp cn early vbn vdda vddd 0 bbpd
+xqr1 vdda rp er 0 npn13G2 Nx=1
+xqr2 vdda rn er 0 npn13G2 Nx=1
+xrt er 0 0 rppd w=1u l=25.3u
+xcw1 rp 0 cparasitic c=8f
+xcw2 rn 0 cparasitic c=8f
+xcw3 cp 0 cparasitic c=4f
+xcw4 cn 0 cparasitic c=4f
+{ic}
+{SOLVER}
+
+.control
+tran 2p 3n 0 5p
+let clock = v(cp)-v(cn)
+meas tran ref_at when v(refsrc)={{vddd/2}} rise=1
+meas tran clock_at when clock=0 rise=1
+let clock_delay = clock_at-ref_at
+print clock_delay
+.endc
+"""
+
+
+def clock_delay(corner, state, code, band):
+    """Delay from the REF pin's rising edge to the detector's clock crossing at this corner."""
+    ic = initial_conditions(state, "").replace("xring.", "")
+    text = f'.include "{bench.ROOT / "benches" / "ring_sense.sp"}"\n' + clock_delay_deck(ic, code, band)
+    log = bench.run("clock_delay", text, minutes=10)
+    delay = bench.measures(log, ["clock_delay"])["clock_delay"]
+    if not 0 < delay < 2e-9:
+        raise bench.BenchError(f"the detector's clock follows REF by {delay * 1e12:.0f} ps")
+    return delay
+
+
+def phase_sources(edges_shift, stop, delay):
+    """RAMP, MASK, TARGET and PULSE of the behavioural ring, each REF edge k at REF_RISE + k
+    periods plus edges_shift(k), seen by the detector's clock `delay` later."""
+    cycles = RATIO / REF_PERIOD
+    ramp, mask, target, pulse, grid = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    for edge in range(int(stop / REF_PERIOD) + 2):
+        nominal = REF_RISE + 25e-12 + delay + edge * REF_PERIOD
+        actual = nominal + edges_shift(edge)
+        start, end = nominal - REF_PERIOD / 2, nominal + REF_PERIOD / 2
+        ramp += [(max(start, 1e-15), -cycles * (nominal - max(start, 1e-15))), (end - 1e-15, cycles * (end - 1e-15 - nominal))]
+        mask += [(actual - MASK_HALF - MASK_EDGE, 0), (actual - MASK_HALF, 1), (actual + MASK_HALF, 1),
+                 (actual + MASK_HALF + MASK_EDGE, 0)]
+        offset = -cycles * edges_shift(edge)
+        if start > 0:
+            target += [(start + 1e-12, target[-1][1]), (start + 2e-12, offset)]
+        pulse += [(actual + PULSE_START, 0), (actual + PULSE_START + 10e-12, 1),
+                  (actual + PULSE_START + PULSE_LENGTH, 1), (actual + PULSE_START + PULSE_LENGTH + 10e-12, 0)]
+        grid += [(time, 0) for time in np.arange(actual - GRID_BEFORE, actual + GRID_AFTER, STEP)]
+    lines = []
+    for name, points in (("ramp", ramp), ("mask", mask), ("target", target), ("pulse", pulse), ("grid", grid)):
+        kept = [(time, value) for time, value in points if time <= stop + REF_PERIOD]
+        text = " ".join(f"{time * 1e9:.6f}n {value:.6g}" for time, value in kept)
+        lines.append(f"v{name} {name} 0 pwl({text})")
+    # The grid's corners are breakpoints, which hold the time step at STEP only around each edge.
+    lines.append("rgrid grid 0 1k")
+    return "\n".join(lines)
+
+
+def settle_includes(tuning_file):
+    return "\n".join(f'.include "{path}"' for path in (bench.ROOT / "benches" / "ring_sense.sp",
+                                                       bench.ROOT / "benches" / "ring_phase.sp", tuning_file))
+
+
+def settle_static_deck(corner, preset, tuning_file):
+    """The settling top powered up with REF low, the controller's pins at the preset and the
+    behavioural ring held at its target."""
+    pins = {f"c{bit}": value for bit, value in enumerate(bits(preset["code"], 10))}
+    pins.update({f"b{bit}": value for bit, value in enumerate(bits(preset["band"], 3))})
+    pins.update({"hold": 1, "inj_en": 0})
+    sources = "\n".join(f"v_{pin} d_{pin} 0 pwl(0 0 10n {{{value}*vddd}})\nrdrive_{pin} d_{pin} {pin} 500"
+                        for pin, value in pins.items())
+    return f"""
+{settle_includes(tuning_file)}
+
+vdda vdda 0 pwl(0 0 10n {{vdd}})
+vddd vddd 0 pwl(0 0 10n {{vddd}})
+vref ref 0 0
+vramp ramp 0 0
+vmask mask 0 0
+vtarget target 0 0
+vpulse pulse 0 0
+
+* controller pins at the preset
+{sources}
+{SETTLE_TOP}
+.option method=gear
+
+.control
+set filetype=ascii
+tran 10n {STATIC_RUN:.4e} 0 1n uic
+meas tran bias_early avg v(xosc.isense) from={STATIC_RUN - 2 * BIAS_SETTLED:.4e} to={STATIC_RUN - BIAS_SETTLED:.4e}
+meas tran bias_late avg v(xosc.isense) from={STATIC_RUN - BIAS_SETTLED:.4e} to={STATIC_RUN:.4e}
+write settle_static.raw
+.endc
+"""
+
+
+def settle_state(corner, preset, tuning_file):
+    """.ic lines of the settling top at rest at the preset, after a check that the tail
+    current has stopped drifting."""
+    log = bench.run("settle_static", settle_static_deck(corner, preset, tuning_file), minutes=10)
+    found = bench.measures(log, ["bias_early", "bias_late"])
+    drift = abs(found["bias_late"] / found["bias_early"] - 1)
+    if drift > BIAS_DRIFT:
+        raise bench.BenchError(f"the bias drifted by {drift * 100:.3f} % over its last {BIAS_SETTLED * 1e9:g} ns")
+    state = read_last_point(bench.folder() / "settle_static.raw")
+    lines = [f".ic v({node})={value:.6g}" for node, value in sorted(state.items()) if node.startswith(SETTLE_STATE)
+             and (node in SETTLE_STATE or "." in node)]
+    if not any(line.startswith(".ic v(xosc.vtail)") for line in lines):
+        raise bench.BenchError("the settling top's state holds no VTAIL")
+    return "\n".join(lines)
+
+
+def settle_deck(corner, tuning_file, preset, stop, edges_shift, ic, delay):
+    """The settling top around the controller in d_cosim."""
+    return f"""
+{settle_includes(tuning_file)}
+
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+
+* reference, and the behavioural ring's phase, mask, target and injection pulses on its edges
+{reference_source(edges_shift, stop)}
+{phase_sources(edges_shift, stop, delay)}
+{controller_block(corner, preset, ["win0", "win1"])}
+{SETTLE_TOP}
+* every node from the settling top at rest at the preset
+{ic}
+
+{SOLVER}
+
+.control
+{transient(stop, STEP, " ".join(SETTLE_SAVED.values()), "settle.txt", SETTLE_LONGEST_STEP)}
+.endc
+"""
+
+
+def tap_errors(clock_edges, tap_edges, ring_period):
+    """Replaced tap edge minus the detector's clock edge at each clock edge, from the tap's
+    falling crossings within half a ring period of it; a clock edge without one fails."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    tap_edges = np.asarray(tap_edges, dtype=float)
+    if clock_edges.size == 0 or not np.all(np.isfinite(clock_edges)) or not np.all(np.isfinite(tap_edges)):
+        raise bench.BenchError("no finite clock edges or tap edges")
+    errors = []
+    for edge in clock_edges:
+        near = tap_edges[np.abs(tap_edges - edge) < ring_period / 2]
+        if near.size != 1:
+            raise bench.BenchError(f"{near.size} tap edges within half a ring period of the clock edge at "
+                                   f"{edge * 1e9:.3f} ns")
+        errors.append(near[0] - edge)
+    return np.array(errors)
+
+
+def settle_figures(path, corner):
+    """Periods to LOCK, the edge error over the periods after it, and the lock code, after the
+    checks that LOCK rose early enough and that EARLY reached both levels after it."""
+    data = measure.read_wrdata(path, list(SETTLE_SAVED.values()), repeated_times="last")
+    columns = {short: data[name] for short, name in SETTLE_SAVED.items()}
+    time = data["time"]
+    vddd = corner["vddd"]
+    clock = measure.crossings(time, columns["cp"], columns["cn"], "rise")
+    release = measure.crossings(time, columns["hold"], 0.5 * vddd, "fall")
+    if release.size == 0:
+        raise bench.BenchError("the settling run never released the ring")
+    clock = clock[clock > release[0] + REF_PERIOD / 2]
+    locked = measure.crossings(time, columns["lock"], 0.5 * vddd, "rise")
+    if locked.size == 0:
+        raise bench.BenchError("LOCK did not rise in the settling run")
+    after = clock[clock > locked[0]]
+    if after.size < AFTER_LOCK:
+        raise bench.BenchError(f"the settling run ended {after.size} periods after LOCK, not {AFTER_LOCK}")
+    tap = measure.crossings(time, columns["t4p"], columns["t4n"], "fall")
+    errors = tap_errors(after, tap, REF_PERIOD / RATIO)
+    early = level(np.interp(after + 2e-9, time, columns["early"]), vddd)
+    if np.any(early < 0) or not (np.any(early == 1) and np.any(early == 0)):
+        raise bench.BenchError("EARLY did not reach both logic levels after LOCK")
+    codes = []
+    for edge in after:
+        code_bits = [level(np.interp(edge + 2e-9, time, columns[f"c{index}"]), vddd) for index in range(10)]
+        fraction_bits = [level(np.interp(edge + 2e-9, time, columns[f"f{index}"]), vddd) for index in range(6)]
+        if any(bit < 0 for bit in code_bits + fraction_bits):
+            raise bench.BenchError("a CODE or fraction bit sat between the logic thresholds")
+        codes.append(sum(bit << index for index, bit in enumerate(code_bits))
+                     + sum(bit << index for index, bit in enumerate(fraction_bits)) / 64)
+    return {"settle_lock_error_ps": float(np.max(np.abs(errors))) * 1e12,
+            "settle_periods": int(np.sum(clock < locked[0])),
+            "settle_lock_us": float(locked[0] - release[0]) * 1e6,
+            "behavioural_lock_code": float(np.mean(codes))}
+
+
+def settle_run(corner, table, band, estimate, state):
+    """Step 2: the loop on the behavioural ring and dividers from 16 LSB below lock with a
+    quarter-period step of the reference."""
+    tuning_file = bench.folder() / "tuning.sp"
+    tuning_file.write_text(tuning(table, 1e9) + "\n")
+    delay = clock_delay(corner, state, int(round(estimate)), band)
+    code = int(np.clip(round(estimate) - START_OFFSET_LSB, 0, 1023))
+    preset = {"band": band, "code": code, "fraction": 0, "gear": 0}
+    print(f"settling run from band {band}, code {code}; the detector's clock follows REF by "
+          f"{delay * 1e12:.1f} ps", flush=True)
+    quarter = REF_PERIOD / RATIO / 4
+    stop = REF_RISE + (FIRST_TRACKED + SETTLE_PERIODS) * REF_PERIOD + REF_PERIOD / 4
+    ic = settle_state(corner, preset, tuning_file)
+    bench.run("settle", settle_deck(corner, tuning_file, preset, stop,
+                                    lambda edge: quarter if edge >= PHASE_STEP_EDGE else 0.0, ic, delay),
+              minutes=60)
+    return settle_figures(bench.folder() / "settle.txt", corner)
 
 
 # Checks and figures
@@ -912,10 +1209,22 @@ def run():
     started = clock.time()
 
     # Step 1: the ring on the tail DAC at this corner
-    _, band, estimate = run_fit(corner)
+    table, band, estimate = run_fit(corner)
+    state, _ = bias_state(corner, int(round(estimate)), band)
     print(f"step 1 took {(clock.time() - started) / 60:.1f} minutes", flush=True)
 
-    # Step 3: the transistor loop's dither pair
+    # Step 2 beside step 3: the settling run, and the transistor loop's dither pair
+    settled = {}
+
+    def settle():
+        try:
+            settled.update(settle_run(corner, table, band, estimate, state))
+            print("settling run: " + ", ".join(f"{name} {value:.3f}" for name, value in settled.items()), flush=True)
+        except bench.BenchError as error:
+            print(f"settling run failed: {error}", flush=True)
+
+    settler = threading.Thread(target=settle)
+    settler.start()
     (low, high), offset, held = find_pair(corner, band, estimate)
     print(f"step 3 took {(clock.time() - started) / 60:.1f} minutes in all", flush=True)
 
@@ -924,9 +1233,11 @@ def run():
     print(f"transistor run from band {band}, code {low} and {FRACTION_TOP}/64 in the final gear", flush=True)
     path = transistor_run(corner, preset, TRANSISTOR_PERIODS, "transistor")
     found = figures(path, corner, offset)
+    settler.join()
     minutes = (clock.time() - started) / 60
     print(f"loop bench took {minutes:.1f} minutes", flush=True)
-    bench.report({**found, "transistor_lock_code": low + 0.5, "ring_lock_code": estimate,
+    # A failed settling run leaves its figures out, so that its row fails as not measured
+    bench.report({**found, **settled, "transistor_lock_code": low + 0.5, "ring_lock_code": estimate,
                   "loop_offset_ps": abs(offset) * 1e12, "held_runs": len(held), "loop_minutes": minutes})
 
 
