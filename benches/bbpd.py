@@ -7,19 +7,29 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import grevo_bench as gb
 
 # REF rises at PRESET, which clears EARLY while the ring input is low, and again at TEST.
-# The ring input toggles at 3.2 GHz, and the replaced edge is its fourth rising edge.
+# The ring input toggles at 3.2 GHz, and the replaced edge is its fourth rising edge. The
+# clock edge reaches the detector about 0.1 ns after TEST, EARLY has resolved within 0.45 ns
+# of it in every run so far, and a trial that has not settled by STOP fails.
 PRESET = 100e-12
 TEST = 1.2e-9
 RING_PERIOD = 312.5e-12
-STOP = TEST + 1.1e-9
-SPAN = 25e-12
-STEPS = 10
-STEP_MAX = 0.5e-12
+STOP = TEST + 0.8e-9
+STEP_MAX = 1e-12
+
+# Search for the ring delay at which EARLY flips. The first trial has the crossings aligned,
+# the next ones step out by REACH, doubled each time up to FARTHEST, until EARLY flips, and
+# the bracket is then halved until it is no wider than BRACKET.
+REACH = 2e-12
+FARTHEST = 32e-12
+BRACKET = 0.0625e-12
+TRIALS = 16
 
 # Tail DAC alone, powered up from zero with code and band held low.
 # Its operating point is found by a power-up ramp because a plain op can take many
-# minutes at fast.
+# minutes at fast. The ramp runs under Gear, because the DAC's Vbe branch stopped trap on a
+# vanishing time step at one mismatch sample.
 BIAS = """
+.option method=gear
 Vdda vdda 0 pwl(0 0 200n {vdd})
 Vddd vddd 0 pwl(0 0 200n {vddd})
 Vref ref 0 pulse(0 {vddd} 300n 1n 1n 100n 2u)
@@ -136,10 +146,6 @@ meas tran ipd avg i(vdda_pd) from=0 to={stop}
 meas tran ipdd avg i(vddd_pd) from=0 to={stop}
 meas tran irb avg i(vdda_rb) from=0 to={stop}
 meas tran irbd avg i(vddd_rb) from=0 to={stop}
-let value = {ring_delay} + tref - tring - {span}
-set low = "$&value"
-let value = {ring_delay} + tref - tring + {span}
-set high = "$&value"
 let value = ref_edge * 1e12
 echo "ref_edge_ps = $&value"
 let value = ring_edge * 1e12
@@ -148,12 +154,98 @@ let value = -(ipd * {vdd} + ipdd * {vddd}) * 1e3
 echo "bbpd_power_mw = $&value"
 let value = -(irb * {vdd} + irbd * {vddd}) * 1e3
 echo "ref_buffer_power_mw = $&value"
-set trial = $low
+let value = {ring_delay} + tref - tring
+set trial = "$&value"
+set reach = {reach}
+set low = 0
+set high = 0
+set have_low = 0
+set have_high = 0
 set gap_low = 0
 set gap_high = 0
 set worst = 0
-{steps}
+set count = 0
+set done = 0
+
+* Search the ring delay
+while $done eq 0
+  let start = $trial - 3 * {ring_period}
+  alter @vdp[pulse] = [ -0.15 0.15 $&start 40p 40p {ring_high} {ring_period} ]
+  alter @vdn[pulse] = [ 0.15 -0.15 $&start 40p 40p {ring_high} {ring_period} ]
+  tran {step} {stop} 0 {step}
+  let dref = v(rp) - v(rn)
+  let dring = v(rip) - v(rin)
+  let dclk = v(cp) - v(cn)
+  let look = $trial - 100p
+  meas tran tref when dref=0 rise=1 from={test}
+  meas tran tring when dring=0 rise=1 from=$&look
+  meas tran tclk when dclk=0 rise=1 from={test}
+  meas tran vstart find v(early) at=tclk
+  meas tran vend find v(early) at={end}
+  meas tran vpeak max v(early) from=tclk to={stop}
+  let gap = tring - tref
+  let resolve = 0
+  if vpeak gt {half}
+    meas tran tlast when v(early)={half} cross=last
+    let resolve = tlast - tclk
+  end
+  if vstart gt {half}
+    echo "Error: EARLY was high before the clock edge"
+  end
+  if vend gt {settled_low} and vend lt {settled_high}
+    echo "Error: EARLY had not settled at the end of the trial"
+  end
+  let decision = vend gt {half}
+  echo "trial $count: ring minus reference $&gap s, EARLY $&decision, resolved in $&resolve s"
+  let value = max(resolve, $worst)
+  set worst = "$&value"
+
+  * Move the end of the bracket that the decision names
+  if decision
+    set low = $trial
+    set have_low = 1
+    let value = gap
+    set gap_low = "$&value"
+  else
+    set high = $trial
+    set have_high = 1
+    let value = gap
+    set gap_high = "$&value"
+  end
+
+  * Halve a closed bracket, or step out from an open one
+  let closed = $have_low * $have_high
+  if closed
+    let value = $high - $low
+    if value le {bracket}
+      set done = 1
+    end
+    let value = ($low + $high) / 2
+    set trial = "$&value"
+  else
+    if $have_low eq 1
+      let value = $low + $reach
+    else
+      let value = $high - $reach
+    end
+    set trial = "$&value"
+    let value = 2 * $reach
+    set reach = "$&value"
+    if $reach gt {farthest}
+      set done = 1
+    end
+  end
+  let value = $count + 1
+  set count = "$&value"
+  if $count ge {trials}
+    set done = 1
+  end
+end
+
 * Report the boundary as the middle of the last bracket
+echo "search_trials = $count"
+let value = $have_low * $have_high
+echo "search_closed = $&value"
 let value = ($gap_low + $gap_high) / 2 * 1e12
 echo "signed_offset_ps = $&value"
 let value = abs($gap_low + $gap_high) / 2 * 1e12
@@ -165,61 +257,33 @@ echo "resolve_ns = $&value"
 .endc
 """
 
-# One trial of the search, whose decision moves one end of the bracket
-STEP = """
-* Trial {index}
-let start = $trial - 3 * {ring_period}
-alter @vdp[pulse] = [ -0.15 0.15 $&start 40p 40p {ring_high} {ring_period} ]
-alter @vdn[pulse] = [ 0.15 -0.15 $&start 40p 40p {ring_high} {ring_period} ]
-tran {step} {stop} 0 {step}
-let dref = v(rp) - v(rn)
-let dring = v(rip) - v(rin)
-let dclk = v(cp) - v(cn)
-let look = $trial - 100p
-meas tran tref when dref=0 rise=1 from={test}
-meas tran tring when dring=0 rise=1 from=$&look
-meas tran tclk when dclk=0 rise=1 from={test}
-meas tran vstart find v(early) at=tclk
-meas tran vend find v(early) at={end}
-meas tran vpeak max v(early) from=tclk to={stop}
-let gap = tring - tref
-let resolve = 0
-if vpeak gt {half}
-  meas tran tlast when v(early)={half} cross=last
-  let resolve = tlast - tclk
-end
-if vstart gt {half}
-  echo "Error: EARLY was high before the clock edge"
-end
-let decision = vend gt {half}
-echo "trial {index}: ring minus reference $&gap s, EARLY $&decision, resolved in $&resolve s"
-let value = max(resolve, $worst)
-set worst = "$&value"
-let value = decision * $trial + (1 - decision) * $low
-set low = "$&value"
-let value = decision * $high + (1 - decision) * $trial
-set high = "$&value"
-let value = decision * gap + (1 - decision) * $gap_low
-set gap_low = "$&value"
-let value = decision * $gap_high + (1 - decision) * gap
-set gap_high = "$&value"
-let value = ($low + $high) / 2
-set trial = "$&value"
-"""
 
-# The first two trials sit at the ends of the span and must disagree
-FIRST = """
-if decision eq 0
-  echo "Error: EARLY stayed low with the ring early by the whole span"
-end
-set trial = $high
-"""
+def search_values(vdd, vddd, vbn):
+    """Values of the circuit and search templates."""
+    return {
+        "vdd": vdd, "vddd": vddd, "vbn": vbn, "half": vddd / 2, "vlow": vdd - 0.3,
+        "settled_low": 0.2 * vddd, "settled_high": 0.8 * vddd,
+        "preset": PRESET, "high": (TEST - PRESET) / 2, "period": TEST - PRESET, "test": TEST,
+        "ring_delay": TEST + 200e-12, "ring_start": TEST + 200e-12 - 3 * RING_PERIOD,
+        "ring_period": RING_PERIOD, "ring_high": RING_PERIOD / 2 - 40e-12, "look": TEST + 100e-12,
+        "reach": REACH, "farthest": FARTHEST, "bracket": BRACKET, "trials": TRIALS,
+        "stop": STOP, "end": STOP - 10e-12, "step": STEP_MAX,
+        "edge_low": -0.18, "edge_high": 0.18,
+    }
 
-SECOND = """
-if decision eq 1
-  echo "Error: EARLY went high with the ring late by the whole span"
-end
-"""
+
+def offset_figures(text):
+    """The search's figures from its log, refused unless EARLY flipped inside a narrow bracket."""
+    found = gb.measures(text, ["offset_ps", "signed_offset_ps", "resolve_ns", "bracket_ps", "ref_edge_ps",
+                               "ring_edge_ps", "bbpd_power_mw", "ref_buffer_power_mw", "search_trials",
+                               "search_closed"])
+    if found["search_closed"] != 1:
+        raise gb.BenchError(f"EARLY did not flip in {found['search_trials']:.0f} trials")
+    if found["bracket_ps"] > 0.1:
+        raise gb.BenchError(f"the search left a bracket of {found['bracket_ps']:.3g} ps")
+    if found["resolve_ns"] <= 0:
+        raise gb.BenchError("EARLY never went high after the clock edge")
+    return found
 
 
 def bench():
@@ -232,28 +296,10 @@ def bench():
     print(f"VBN from the tail DAC: {vbn:.4f} V", flush=True)
 
     # Search the ring delay at which EARLY flips
-    values = {
-        "vdd": vdd, "vddd": vddd, "vbn": vbn, "half": vddd / 2, "vlow": vdd - 0.3,
-        "preset": PRESET, "high": (TEST - PRESET) / 2, "period": TEST - PRESET, "test": TEST,
-        "ring_delay": TEST + 200e-12, "ring_start": TEST + 200e-12 - 3 * RING_PERIOD,
-        "ring_period": RING_PERIOD, "ring_high": RING_PERIOD / 2 - 40e-12, "look": TEST + 100e-12,
-        "span": SPAN, "stop": STOP, "end": STOP - 10e-12, "step": STEP_MAX,
-        "edge_low": -0.18, "edge_high": 0.18,
-    }
-    steps = []
-    for index in range(STEPS + 2):
-        steps.append(STEP.format(index=index, **values))
-        steps.append({0: FIRST, 1: SECOND}.get(index, ""))
-    values["steps"] = "".join(steps)
-    text = gb.run("bbpd", CIRCUIT.format(**values) + CONTROL.format(**values))
-    found = gb.measures(text, ["offset_ps", "signed_offset_ps", "resolve_ns", "bracket_ps", "ref_edge_ps",
-                               "ring_edge_ps", "bbpd_power_mw", "ref_buffer_power_mw"])
-    if found["bracket_ps"] > 0.1:
-        raise gb.BenchError(f"the search left a bracket of {found['bracket_ps']:.3g} ps")
-    if found["resolve_ns"] <= 0:
-        raise gb.BenchError("EARLY never went high after the clock edge")
-    print(f"EARLY flips with the ring edge {found['signed_offset_ps']:+.2f} ps from the reference edge",
-          flush=True)
+    values = search_values(vdd, vddd, vbn)
+    found = offset_figures(gb.run("bbpd", CIRCUIT.format(**values) + CONTROL.format(**values)))
+    print(f"EARLY flips with the ring edge {found['signed_offset_ps']:+.2f} ps from the reference edge "
+          f"after {found['search_trials']:.0f} trials", flush=True)
     gb.report({
         "offset_ps": found["offset_ps"],
         "resolve_ns": found["resolve_ns"],
