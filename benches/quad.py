@@ -1,5 +1,6 @@
 # Quadrature testbench
 
+import re
 import sys
 import time as clock
 from pathlib import Path
@@ -18,37 +19,62 @@ BANDS = loop.BANDS
 MID_CODE = loop.MID_CODE
 LOAD = "50f"
 
-# Power-up with the ring held on its reference input. The bias counts as settled when VTAIL
-# and VP move less than DRIFT_V between the last two windows of SETTLED. In some mismatch
-# samples VP still settles with a time constant of about 35 ns at 400 ns.
+# Power-up from zero with the ring held on its reference input, at mid code. The supply ramp
+# runs to RAMP_END at a step bound of RAMP_STEP, because some mismatch samples stop on a
+# vanishing time step there at a wider bound, and the rest of POWER_UP runs from the ramp's
+# last point at SETTLE_STEP. In some mismatch samples VP still settles with a time constant
+# of about 35 ns at 400 ns. The bias counts as settled when VTAIL and VP move less than
+# DRIFT_V between the last two windows of SETTLED.
 POWER_UP = 500e-9
+RAMP_END = 40e-9
+RAMP_STEP = 0.5e-9
+SETTLE_STEP = 4e-9
 SETTLED = 50e-9
 DRIFT_V = 50e-6
 BIAS_NODES = ("xring.vtail", "xring.vp")
 
-# Frequency runs: the ring released at RELEASE and timed over FREQUENCY_WINDOW from
-# FREQUENCY_SKIP after the release, two periods of the slowest band. The code is moved until
-# a frequency run lies within half the tolerance of the target, because the warmed-up ring
-# runs about 0.1% faster than the one just released.
-RELEASE = 0.2e-9
-FREQUENCY_SKIP = 0.8e-9
-FREQUENCY_WINDOW = 1.5e-9
-FREQUENCY_STEP = 5e-12
+# The bias at another code settles from the power-up's state over SETTLE, the ring still held,
+# and is checked as the power-up is. A run from a held state has every node but the sources'
+# given as initial conditions, the code's latches too, which then switch in the transient. An
+# operating point with the new code's latches left free takes about 20 s of gmin stepping,
+# and uic fails on the npn's inner nodes, which the saved state does not hold.
+SETTLE = 200e-9
+
+# Band scan: the held ring released at RELEASE from the power-up at band 0, with the band's
+# latches and the capacitor nodes that its switches ground left to the operating point. A
+# switched node given its floating level instead reads the band about 0.3% slow for
+# nanoseconds. Each band is timed over FREQUENCY_WINDOW from FREQUENCY_SKIP
+# after the release, at 50 steps a cycle at the target. The first cycle after the release runs
+# about 0.3% slow, and the window holds two whole cycles of a band at 2.7 GHz.
+RELEASE = 0.1e-9
+FREQUENCY_SKIP = 0.5e-9
+FREQUENCY_WINDOW = 1.1e-9
+FREQUENCY_STEP = 6.25e-12
 FREQUENCY_TOLERANCE = 0.01
 TRIES = 3
 
-# A held ring leaves one device of every pair hot and the other cold. Once the ring runs, the
-# pairs' temperatures settle with a time constant of about 11 ns and move the spacings by up
-# to 2 ps at typical, so the ring first runs WARM_UP at a coarse step, and the measured run
-# starts from the end of it.
-WARM_UP = 35e-9
-WARM_UP_STEP = 10e-12
+# The band scan starts at the band that the typical corner takes
+FIRST_BAND = 1
 
-# Measured run: CYCLES whole cycles from SKIP, at a step that gave the spacings of a 1 ps
-# step within 0.002 ps at typical
-SKIP = 0.5e-9
-CYCLES = 8
+# A held ring leaves one device of every pair hot and the other cold, and a running ring
+# heats each device about 30% more than the mean of its held pair, and unequally where the
+# pair's duty is off. Each npn13G2 of Nx=1 has one thermal pole, rth times cth from the kit's
+# model card. So the ring first runs WARM_UP from its held state at WARM_UP_STEP, and each
+# device's temperature is taken where the cycle averages of its first and last whole cycles
+# lead. The measured run starts from the held state with those temperatures.
+THERMAL_TAU = 3.26e3 * 4 ** 0.9 * 1.60e-12 * 0.25 ** 0.95
+WARM_UP = 2.5e-9
+WARM_UP_STEP = 5e-12
+WARM_UP_SKIP = 0.4e-9
+
+# Measured run: the held ring released at RELEASE, and CYCLES whole cycles measured from SKIP
+SKIP = 1.0e-9
+CYCLES = 2
 STEP = 2e-12
+
+# Nodes driven by the bench's sources, and the band's latches and outputs
+SOURCED = re.compile(r"^(a[bcrs]|sel|rp$|rn$|ref$|vdd)")
+BAND = re.compile(r"^(b\d|bh\d|xdac\.band|xdac\.xlb\d\.)")
 
 OUTPUTS = ["v(ckip)", "v(ckin)", "v(ckqp)", "v(ckqn)"]
 
@@ -130,7 +156,7 @@ def quadrature_figures(waves, start, cycles):
 
 # Decks
 
-def deck(corner, band, code, release, analysis, ramp=False):
+def deck(corner, band, code, selection, analysis, ramp=False):
     """The DAC-biased ring with its taps and the I and Q line drivers, the supplies ramped
     from zero or not.
 
@@ -156,8 +182,8 @@ vref ref 0 0
 {chr(10).join(lines)}
 xdac ref {codes} b0 b1 b2 idac iref vbn bh0 bh1 bh2 vdda vddd 0 tail_dac
 
-* ring held on its reference input until the release
-{select(release)}
+* ring select
+{selection}
 xring selp seln rp rn t1p t1n t2p t2n t3p t3n t4p t4n idac iref bh0 bh1 bh2 vbn vdda 0 ring
 
 * I and Q drivers on stages 1 and 3, and a driver's load on stages 2 and 4
@@ -191,21 +217,23 @@ xcw8 t4n 0 cparasitic c=4f
 """
 
 
-def power_up_analysis(name):
-    """A power-up from zero with the ring held, which writes its last point."""
-    start = POWER_UP - 2 * SETTLED
+def held_analysis(name, stop, step, ic="", check=True):
+    """A run with the ring held, from zero or from the given node voltages, which checks the
+    bias drift and writes its last point."""
+    start = stop - 2 * SETTLED
     checks = []
-    for node in BIAS_NODES:
+    for node in BIAS_NODES if check else ():
         label = node.split(".")[-1]
-        checks += [f"meas tran {label}_early avg v({node}) from={start:.4e} to={POWER_UP - SETTLED:.4e}",
-                   f"meas tran {label}_late avg v({node}) from={POWER_UP - SETTLED:.4e} to={POWER_UP:.4e}"]
+        checks += [f"meas tran {label}_early avg v({node}) from={start:.4e} to={stop - SETTLED:.4e}",
+                   f"meas tran {label}_late avg v({node}) from={stop - SETTLED:.4e} to={stop:.4e}"]
     return f"""
 * Gear, as the DAC's start-up stops trap on a vanishing time step at some mismatch seeds
-.option method=gear interp
+.option method=gear
+{ic}
 
 .control
 set filetype=ascii
-tran 1n {POWER_UP:.4e} {start:.4e} 0.5n uic
+tran 1n {stop:.4e} {max(start, 0):.4e} {step:.3g} {"" if ic else "uic"}
 {chr(10).join(checks)}
 write {name}.raw
 .endc
@@ -213,9 +241,9 @@ write {name}.raw
 
 
 def running_analysis(ic, stop, step, data, vectors):
-    """A run from a saved state that writes the given vectors."""
+    """A run from the given node voltages that writes the given vectors."""
     return f"""
-* every node from the saved state
+* starting point
 {ic}
 
 .control
@@ -228,58 +256,112 @@ wrdata {data} {' '.join(vectors)}
 """
 
 
-def warm_up_analysis(ic, name):
-    """A run from a saved state that writes its last points."""
-    return f"""
-* every node from the saved state
-{ic}
-
-.control
-set filetype=ascii
-tran {WARM_UP_STEP:.3g} {WARM_UP:.4e} {WARM_UP - 10 * WARM_UP_STEP:.4e} {WARM_UP_STEP:.3g}
-write {name}.raw
-.endc
-"""
+def conditions(state, keep):
+    """.ic lines for the nodes of a saved state that keep() picks."""
+    return "\n".join(f".ic v({node})={value:.8g}" for node, value in sorted(state.items()) if keep(node))
 
 
-def conditions(state):
-    """.ic lines for every node of a saved state but the bench sources' own."""
-    driven = {"vdda", "vddd", "ref"}
-    lines = [f".ic v({node})={value:.8g}" for node, value in sorted(state.items())
-             if node not in driven and not node.startswith(("ac", "ab", "asel", "arp", "arn"))]
-    if not any(line.startswith(".ic v(xring.vtail)") for line in lines):
-        raise bench.BenchError("the saved state holds no VTAIL")
-    return "\n".join(lines)
+def running_heat(state):
+    """Temperature rises of the held ring's npn moved to the means that the running ring's
+    pairs share.
+
+    Stage 1 holds the tail on its reference pair and its select device XQ6, and the running
+    ring on its ring pair and XQ5. Every other pair switches its tail from side to side. The
+    line drivers have two devices a side.
+    """
+    heat = {}
+
+    def node(prefix, device):
+        name = f"{prefix}.{device}.t"
+        if name not in state:
+            raise bench.BenchError(f"the saved state holds no temperature for {prefix}.{device}")
+        return name
+
+    def share(prefix, devices, total):
+        for device in devices:
+            heat[node(prefix, device)] = total / len(devices)
+
+    # Move stage 1 from its reference pair to its ring pair
+    stage = "xring.xs1"
+    share(stage, ("xq1", "xq2"), state[node(stage, "xq3")] + state[node(stage, "xq4")])
+    share(stage, ("xq3", "xq4"), state[node(stage, "xq1")] + state[node(stage, "xq2")])
+    heat[node(stage, "xq5")], heat[node(stage, "xq6")] = state[node(stage, "xq6")], state[node(stage, "xq5")]
+
+    # Average every switching pair
+    for prefix, devices in SWITCHING:
+        share(prefix, devices, sum(state[node(prefix, device)] for device in devices))
+    return heat
 
 
-def select(release):
-    """SEL held until release, or released from the start where release is None."""
-    if release is not None:
-        return ring.held_select(release)
-    return """vselp aselp vdda -0.3
-vseln aseln vdda 0
-rselp aselp selp 100
-rseln aseln seln 100
-vrp arp vdda 0
-vrn arn vdda -0.3
-rrp arp rp 100
-rrn arn rn 100"""
+SWITCHING = ([(f"xring.xs{index}", ("xq1", "xq2")) for index in (2, 3, 4)]
+             + [(f"xring.xt{index}", ("xq1", "xq2")) for index in (1, 2, 3, 4)]
+             + [(driver, ("xq1", "xq2", "xq3", "xq4")) for driver in ("xdrvi", "xdrvq", "xload2", "xload4")]
+             + [(gate, devices) for gate in ("xgate1", "xgate3") for devices in (("xqp", "xqn"), ("xfp", "xfn"))])
+
+
+def settled_heat(waves, nodes, start):
+    """Each node's settled temperature from the cycle averages of its first and last whole
+    cycles of v(t1p) - v(t1n) after start, on one thermal pole of THERMAL_TAU."""
+    time = waves["time"]
+    rising = measure.crossings(time, waves["v(t1p)"], waves["v(t1n)"], "rise")
+    rising = rising[rising >= start]
+    if rising.size < 4:
+        raise bench.BenchError(f"{max(rising.size - 1, 0)} whole cycles in the warm-up, where 3 are needed")
+    first, last = (rising[0], rising[1]), (rising[-2], rising[-1])
+    decay = np.exp(-((last[0] + last[1]) - (first[0] + first[1])) / 2 / THERMAL_TAU)
+    heat = {}
+    for node in nodes:
+        if f"v({node})" not in waves:
+            raise bench.BenchError(f"the warm-up wrote no temperature for {node}")
+        averages = []
+        for begin, end in (first, last):
+            inside = (time > begin) & (time < end)
+            points = np.concatenate(([begin], time[inside], [end]))
+            values = np.interp(points, time, waves[f"v({node})"])
+            averages.append(np.trapezoid(values, points) / (end - begin))
+        heat[node] = (averages[1] - decay * averages[0]) / (1 - decay)
+    return heat
+
+
+def held(release=2 * POWER_UP):
+    """SEL on the reference input until release, the reference input held high."""
+    return ring.held_select(release)
 
 
 # Runs
 
 def power_up(corner, band, code):
     """Node voltages at the end of the power-up at a band and code, once the bias has settled."""
-    name = f"power_up_{band}_{code}"
-    log = bench.run(name, deck(corner, band, code, 2 * POWER_UP, power_up_analysis(name), ramp=True), minutes=10)
+    name = f"ramp_{band}_{code}"
+    bench.run(name, deck(corner, band, code, held(), held_analysis(name, RAMP_END, RAMP_STEP, check=False),
+                         ramp=True), minutes=10)
+    return settle(corner, band, code, last_point(name), POWER_UP - RAMP_END, "power_up")
+
+
+def grounded(band, node):
+    """Whether a node is a band capacitor's inner node, or its switch's, that the band grounds."""
+    bits = "".join(str(bit) for bit in range(3) if band >> bit & 1)
+    return bool(bits) and re.match(rf"^xring\.xb\d\.(p|n|xm)[{bits}]", node) is not None
+
+
+def settle(corner, band, code, state, duration=SETTLE, label="settle"):
+    """Node voltages of the held ring at a band and code, settled from a saved state at band 0."""
+    name = f"{label}_{band}_{code}"
+    ic = conditions(state, lambda node: not SOURCED.match(node) and not grounded(band, node))
+    log = bench.run(name, deck(corner, band, code, held(), held_analysis(name, duration, SETTLE_STEP, ic)),
+                    minutes=10)
+    check_drift(log, name.replace("_", " "))
+    return last_point(name)
+
+
+def check_drift(log, run):
     labels = [node.split(".")[-1] for node in BIAS_NODES]
     found = bench.measures(log, [f"{label}_{window}" for label in labels for window in ("early", "late")])
     for label in labels:
         drift = abs(found[f"{label}_late"] - found[f"{label}_early"])
         if drift > DRIFT_V:
             raise bench.BenchError(f"{label.upper()} still moved {drift * 1e6:.0f} uV over the last "
-                                   f"{SETTLED * 1e9:g} ns of the power-up")
-    return last_point(name)
+                                   f"{SETTLED * 1e9:g} ns of {run}")
 
 
 def last_point(name):
@@ -287,17 +369,19 @@ def last_point(name):
     path = bench.folder() / f"{name}.raw"
     state = loop.read_last_point(path)
     path.unlink()
+    if "xring.vtail" not in state:
+        raise bench.BenchError(f"{name}: the saved state holds no VTAIL")
     return state
 
 
 def ring_frequency(corner, band, code, state):
-    """Frequency of the ring released from its settled bias."""
+    """Frequency of the ring released from the held state of a power-up at the same code."""
     name = f"frequency_{band}_{code}"
     stop = RELEASE + FREQUENCY_SKIP + FREQUENCY_WINDOW
     vectors = ["v(t1p)", "v(t1n)"]
-    bench.run(name, deck(corner, band, code, RELEASE,
-                         running_analysis(conditions(state), stop, FREQUENCY_STEP, f"{name}.txt", vectors)),
-              minutes=10)
+    ic = conditions(state, lambda node: not SOURCED.match(node) and not BAND.match(node) and not grounded(band, node))
+    bench.run(name, deck(corner, band, code, held(RELEASE),
+                         running_analysis(ic, stop, FREQUENCY_STEP, f"{name}.txt", vectors)), minutes=10)
     waves = measure.read_wrdata(bench.folder() / f"{name}.txt", vectors)
     try:
         rising = measure.crossings(waves["time"], waves["v(t1p)"], waves["v(t1n)"], "rise")
@@ -309,50 +393,69 @@ def ring_frequency(corner, band, code, state):
 
 
 def setting(corner, band_hz):
-    """Band and code for the target from the bands scanned at mid code, fastest first.
+    """Band and code for the target from bands scanned at mid code.
 
-    Of the bands that reach the target within their codes, the one whose code lies nearest
-    mid code is taken. The scan may stop at the first band below the target, because every
-    slower band needs a code further above mid code.
+    band_hz maps each scanned band to its frequency, or lists them from band 0. Of the bands
+    that reach the target within their codes, the one whose code lies nearest mid code is
+    taken.
     """
-    band_hz = [float(value) for value in band_hz]
-    if not band_hz or not all(np.isfinite(band_hz)) or min(band_hz) <= 0:
+    if not isinstance(band_hz, dict):
+        band_hz = dict(enumerate(band_hz))
+    band_hz = {band: float(value) for band, value in band_hz.items()}
+    if not band_hz or not all(np.isfinite(list(band_hz.values()))) or min(band_hz.values()) <= 0:
         raise bench.BenchError("the band frequencies are incomplete")
-    codes = [(loop.DAC_OFFSET + MID_CODE) * TARGET_HZ / value - loop.DAC_OFFSET for value in band_hz]
-    reachable = [band for band, code in enumerate(codes) if 0 <= code <= 1023]
+    codes = {band: (loop.DAC_OFFSET + MID_CODE) * TARGET_HZ / value - loop.DAC_OFFSET for band, value in band_hz.items()}
+    reachable = [band for band, code in codes.items() if 0 <= code <= 1023]
     if not reachable:
-        top = max(band_hz) * (loop.DAC_OFFSET + 1023) / (loop.DAC_OFFSET + MID_CODE)
+        fastest = max(band_hz.values())
+        top = fastest * (loop.DAC_OFFSET + 1023) / (loop.DAC_OFFSET + MID_CODE)
         raise bench.BenchError(f"no band reaches {TARGET_HZ / 1e9:g} GHz at the {corner['name']} corner: the fastest "
-                               f"band runs at {max(band_hz) / 1e9:.3f} GHz at code {MID_CODE}, about "
+                               f"band scanned runs at {fastest / 1e9:.3f} GHz at code {MID_CODE}, about "
                                f"{top / 1e9:.3f} GHz at code 1023, so no quadrature figure is taken")
     band = min(reachable, key=lambda index: abs(codes[index] - MID_CODE))
     return band, int(round(codes[band]))
 
 
-def scan(corner):
-    """Band frequencies at mid code from the fastest band to the first below the target."""
-    band_hz = []
-    for band in range(BANDS):
-        band_hz.append(ring_frequency(corner, band, MID_CODE, power_up(corner, band, MID_CODE)))
-        if band_hz[-1] < TARGET_HZ:
+def scan(corner, state):
+    """Frequencies at mid code of the two bands on either side of the target.
+
+    The walk starts at FIRST_BAND and steps toward the target until one band runs above it
+    and the next one below, or it passes band 0 or the slowest band. The frequency falls with
+    the band, so no other band has a code nearer mid code.
+    """
+    band_hz = {}
+    band = FIRST_BAND
+    while 0 <= band < BANDS:
+        band_hz[band] = ring_frequency(corner, band, MID_CODE, state)
+        above = band_hz[band] >= TARGET_HZ
+        if (band + 1 if above else band - 1) in band_hz:
             break
+        band += 1 if above else -1
     return band_hz
 
 
 def warm_up(corner, band, code, state):
-    """The state of the ring after WARM_UP of running from its settled bias."""
-    name = f"warm_up_{band}_{code}"
-    bench.run(name, deck(corner, band, code, RELEASE, warm_up_analysis(conditions(state), name)), minutes=10)
-    return last_point(name)
+    """Settled temperatures of the signal path's npn, from a short run released from a held
+    state."""
+    start = {**state, **running_heat(state)}
+    nodes = sorted(node for node in start
+                   if node.endswith(".t") and node.startswith(tuple(prefix for prefix, _ in SWITCHING) + ("xring.xs1.",)))
+    vectors = ["v(t1p)", "v(t1n)"] + [f"v({node})" for node in nodes]
+    ic = conditions(start, lambda node: not SOURCED.match(node))
+    bench.run("warm_up", deck(corner, band, code, held(RELEASE),
+                              running_analysis(ic, WARM_UP, WARM_UP_STEP, "warm_up.txt", vectors)), minutes=10)
+    waves = measure.read_wrdata(bench.folder() / "warm_up.txt", vectors)
+    return settled_heat(waves, nodes, RELEASE + WARM_UP_SKIP)
 
 
-def quadrature_run(corner, band, code, state):
-    """The outputs of the running ring from a saved state, measured."""
-    stop = SKIP + (CYCLES + 1.5) / TARGET_HZ
-    bench.run("quad", deck(corner, band, code, None,
-                           running_analysis(conditions(state), stop, STEP, "quad.txt", OUTPUTS)), minutes=10)
+def quadrature_run(corner, band, code, state, heat):
+    """The outputs of the ring released from a held state at its code, measured."""
+    stop = RELEASE + SKIP + (CYCLES + 1.5) / TARGET_HZ
+    ic = conditions({**state, **heat}, lambda node: not SOURCED.match(node))
+    bench.run("quad", deck(corner, band, code, held(RELEASE), running_analysis(ic, stop, STEP, "quad.txt", OUTPUTS)),
+              minutes=10)
     waves = measure.read_wrdata(bench.folder() / "quad.txt", OUTPUTS)
-    return quadrature_figures(waves, SKIP, CYCLES)
+    return quadrature_figures(waves, RELEASE + SKIP, CYCLES)
 
 
 def bench_main():
@@ -361,15 +464,21 @@ def bench_main():
     print(f"quadrature bench at {corner['name']}: bands at code {MID_CODE}, then the ring at "
           f"{TARGET_HZ / 1e9:g} GHz from its settled bias", flush=True)
 
-    # Find the band, then move the code until the ring runs near the target
-    band_hz = scan(corner)
+    # Find the band from one power-up at mid code
+    start = power_up(corner, 0, MID_CODE)
+    band_hz = scan(corner, start)
     band, code = setting(corner, band_hz)
     points = [(MID_CODE, band_hz[band])]
+
+    # Measure at the estimated code, and move the code until the ring runs near the target
     for _ in range(TRIES):
-        state = power_up(corner, band, code)
-        hertz = ring_frequency(corner, band, code, state)
+        state = start if code == MID_CODE else settle(corner, band, code, start)
+        print(f"quadrature run at band {band}, code {code}", flush=True)
+        figures, deviations = quadrature_run(corner, band, code, state, warm_up(corner, band, code, state))
+        hertz = figures["freq_ghz"] * 1e9
         if abs(hertz / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE / 2:
             break
+        print(f"band {band}, code {code}: {hertz / 1e9:.4f} GHz", flush=True)
         points = [point for point in points if point[0] != code] + [(code, hertz)]
         tried, code = code, int(round(loop.refine(points[-2:])))
         if not 0 <= code <= 1023:
@@ -381,15 +490,10 @@ def bench_main():
         raise bench.BenchError(f"the ring ran at {hertz / 1e9:.4f} GHz after {TRIES} codes, not within "
                                f"{FREQUENCY_TOLERANCE / 2:.2%} of {TARGET_HZ / 1e9:g} GHz")
 
-    # Warm the ring up, then measure the four spacings
-    print(f"warm-up and quadrature run at band {band}, code {code}", flush=True)
-    figures, deviations = quadrature_run(corner, band, code, warm_up(corner, band, code, state))
+    # Report the four spacings
     for cycle, row in enumerate(deviations):
         print(f"cycle {cycle}: spacing errors " + " ".join(f"{value * 1e12:+.3f}" for value in row) + " ps",
               flush=True)
-    if abs(figures["freq_ghz"] * 1e9 / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
-        raise bench.BenchError(f"the measured run ran at {figures['freq_ghz']:.4f} GHz, not within "
-                               f"{FREQUENCY_TOLERANCE:.1%} of {TARGET_HZ / 1e9:g} GHz")
     figures.update({"band": band, "code": code, "quad_minutes": (clock.time() - started) / 60})
     bench.report(figures)
 

@@ -214,3 +214,128 @@ def test_incomplete_scan_fails():
     for band_hz in ([], [3.3e9, np.nan], [3.3e9, 0.0]):
         with pytest.raises(BenchError, match="incomplete"):
             quad.setting({"name": "typical"}, band_hz)
+
+
+
+
+def walk(monkeypatch, lock_codes):
+    """Bands that the scan runs, in order, on rings with the given lock codes, and its result."""
+    table = scan_for(lock_codes)
+    visited = []
+
+    def frequency(corner, band, code, state):
+        visited.append(band)
+        return table[band]
+
+    monkeypatch.setattr(quad, "ring_frequency", frequency)
+    return visited, quad.scan({"name": "typical"}, {})
+
+
+def test_scan_stops_at_the_bands_around_the_target(monkeypatch):
+    visited, band_hz = walk(monkeypatch, [-300, 345, 835, 1300, 1700, 2100, 2500, 2900])
+    assert visited == [1, 2]
+    assert quad.setting({"name": "typical"}, band_hz) == (1, 345)
+    visited, band_hz = walk(monkeypatch, [-1500, -1200, -900, -400, 100, 690, 1100, 1500])
+    assert visited == [1, 2, 3, 4, 5]
+    assert quad.setting({"name": "fast"}, band_hz) == (5, 690)
+    visited, band_hz = walk(monkeypatch, [-400, 600, 1100, 1500, 1900, 2300, 2700, 3100])
+    assert visited == [1, 0]
+    assert quad.setting({"name": "typical"}, band_hz) == (1, 600)
+
+
+def test_scan_off_either_end(monkeypatch):
+    visited, band_hz = walk(monkeypatch, [990, 1300, 1700, 2100, 2500, 2900, 3300, 3700])
+    assert visited == [1, 0]
+    assert quad.setting({"name": "slow"}, band_hz) == (0, 990)
+    visited, _ = walk(monkeypatch, [-3000, -2800, -2600, -2400, -2200, -2000, -1800, -1600])
+    assert visited == [1, 2, 3, 4, 5, 6, 7]
+
+
+# Starting point of the measured run
+
+def held_heat(hot=4.0):
+    """Temperature rises of a held ring: stage 1 on its reference pair with XQ3 on, every
+    other pair with its first device on."""
+    heat = {f"xring.xs1.{device}.t": value for device, value in
+            (("xq1", 0.0), ("xq2", 0.1), ("xq3", hot), ("xq4", 0.2), ("xq5", 0.3), ("xq6", 6.5),
+             ("xq7", 0.4), ("xq8", 0.5))}
+    for index in (2, 3, 4):
+        heat.update({f"xring.xs{index}.xq1.t": hot, f"xring.xs{index}.xq2.t": 0.0})
+    for index in (1, 2, 3, 4):
+        heat.update({f"xring.xt{index}.xq1.t": 1.0, f"xring.xt{index}.xq2.t": 0.0})
+    for driver in ("xdrvi", "xdrvq", "xload2", "xload4"):
+        heat.update({f"{driver}.xq1.t": 3.0, f"{driver}.xq2.t": 3.0, f"{driver}.xq3.t": 0.0, f"{driver}.xq4.t": 0.0})
+    for gate in ("xgate1", "xgate3"):
+        heat.update({f"{gate}.xqp.t": 1.0, f"{gate}.xqn.t": 0.0, f"{gate}.xfp.t": 0.3, f"{gate}.xfn.t": 0.1})
+    return heat
+
+
+def test_running_heat_of_a_held_ring():
+    print("temperatures of a held ring moved to the running ring's averages", flush=True)
+    heat = quad.running_heat(held_heat())
+    assert heat["xring.xs1.xq1.t"] == heat["xring.xs1.xq2.t"] == pytest.approx(2.1)
+    assert heat["xring.xs1.xq3.t"] == heat["xring.xs1.xq4.t"] == pytest.approx(0.05)
+    assert (heat["xring.xs1.xq5.t"], heat["xring.xs1.xq6.t"]) == (6.5, 0.3)
+    assert "xring.xs1.xq7.t" not in heat
+    assert heat["xring.xs3.xq1.t"] == heat["xring.xs3.xq2.t"] == pytest.approx(2.0)
+    assert heat["xring.xt4.xq2.t"] == pytest.approx(0.5)
+    assert heat["xload4.xq3.t"] == pytest.approx(1.5)
+    assert heat["xgate3.xfn.t"] == pytest.approx(0.2)
+
+
+def test_running_heat_in_either_order():
+    held = held_heat()
+    swapped = dict(held, **{"xring.xs2.xq1.t": 0.0, "xring.xs2.xq2.t": 4.0,
+                            "xring.xs1.xq3.t": 0.2, "xring.xs1.xq4.t": 4.0})
+    assert quad.running_heat(swapped) == pytest.approx(quad.running_heat(held))
+
+
+def test_running_heat_without_a_device_fails():
+    held = held_heat()
+    del held["xdrvq.xq4.t"]
+    with pytest.raises(BenchError, match="xdrvq.xq4"):
+        quad.running_heat(held)
+
+
+def test_restart_conditions_leave_out_the_sources_and_band():
+    state = {"xring.vtail": 1.08, "xdac.on3": 2.5, "bh0": 0.0, "b0": 0.0, "xdac.band0": 0.0,
+             "xdac.xlb1.mid": 0.1, "rp": 2.5, "selp": 2.5, "vdda": 2.5, "ac3": 1.2, "c3": 1.2}
+    held = quad.conditions(state, lambda node: not quad.SOURCED.match(node)).splitlines()
+    assert held == [".ic v(b0)=0", ".ic v(bh0)=0", ".ic v(c3)=1.2", ".ic v(xdac.band0)=0",
+                    ".ic v(xdac.on3)=2.5", ".ic v(xdac.xlb1.mid)=0.1", ".ic v(xring.vtail)=1.08"]
+    scan = quad.conditions(state, lambda node: not quad.SOURCED.match(node) and not quad.BAND.match(node))
+    assert scan.splitlines() == [".ic v(c3)=1.2", ".ic v(xdac.on3)=2.5", ".ic v(xring.vtail)=1.08"]
+
+
+
+def warming(settled, start, cycles=8, period=PERIOD, ripple=0.05):
+    """A running ring's v(t1p), v(t1n) and one device's temperature rise, which moves from
+    start to settled on the thermal pole and ripples at the ring's frequency."""
+    time = np.arange(0, cycles * period, STEP)
+    phase = 2 * np.pi * time / period
+    heat = settled + (start - settled) * np.exp(-time / quad.THERMAL_TAU) + ripple * np.sin(phase)
+    return {"time": time, "v(t1p)": 2.35 + 0.15 * np.sin(phase), "v(t1n)": 2.35 - 0.15 * np.sin(phase),
+            "v(xring.xs2.xq1.t)": heat}
+
+
+def test_settled_heat_known_answer_from_either_side():
+    print("settled temperature of a device warming up and cooling down", flush=True)
+    for start in (2.9, 4.6):
+        heat = quad.settled_heat(warming(3.85, start), ["xring.xs2.xq1.t"], 0.2e-9)
+        assert heat["xring.xs2.xq1.t"] == pytest.approx(3.85, abs=2e-3)
+
+
+def test_settled_heat_with_too_few_cycles_fails():
+    with pytest.raises(BenchError, match="whole cycles"):
+        quad.settled_heat(warming(3.85, 2.9, cycles=3), ["xring.xs2.xq1.t"], 0.4e-9)
+
+
+def test_settled_heat_without_its_vector_fails():
+    with pytest.raises(BenchError, match="xring.xs2.xq2.t"):
+        quad.settled_heat(warming(3.85, 2.9), ["xring.xs2.xq2.t"], 0.2e-9)
+
+
+def test_band_grounds_only_its_own_capacitor_nodes():
+    assert quad.grounded(1, "xring.xb1.p0") and quad.grounded(1, "xring.xb4.xm0n.di")
+    assert not quad.grounded(1, "xring.xb1.p1") and not quad.grounded(0, "xring.xb1.p0")
+    assert quad.grounded(6, "xring.xb3.n2") and not quad.grounded(6, "xring.xb3.n0")
