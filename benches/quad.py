@@ -344,6 +344,21 @@ def grounded(band, node):
     return bool(bits) and re.match(rf"^xring\.xb\d\.(p|n|xm)[{bits}]", node) is not None
 
 
+def band_levels(corner, band, state):
+    """The band's inputs, latch outputs and switch gates at their rails, and the capacitor
+    nodes that it grounds at 0 V.
+
+    Left free, they cost the operating point about 15 s of gmin stepping at some samples.
+    """
+    levels = {}
+    for bit in range(3):
+        on = band >> bit & 1
+        levels.update({f"b{bit}": on * corner["vddd"], f"bh{bit}": on * corner["vdd"],
+                       f"xdac.band{bit}": on * corner["vdd"], f"xdac.bandn{bit}": (1 - on) * corner["vdd"]})
+    levels.update({node: 0.0 for node in state if grounded(band, node) and re.match(r"^xring\.xb\d\.[pn]\d$", node)})
+    return levels
+
+
 def settle(corner, band, code, state, duration=SETTLE, label="settle"):
     """Node voltages of the held ring at a band and code, settled from a saved state at band 0."""
     name = f"{label}_{band}_{code}"
@@ -379,7 +394,9 @@ def ring_frequency(corner, band, code, state):
     name = f"frequency_{band}_{code}"
     stop = RELEASE + FREQUENCY_SKIP + FREQUENCY_WINDOW
     vectors = ["v(t1p)", "v(t1n)"]
-    ic = conditions(state, lambda node: not SOURCED.match(node) and not BAND.match(node) and not grounded(band, node))
+    ic = conditions({**state, **band_levels(corner, band, state)},
+                    lambda node: not SOURCED.match(node) and not BAND.match(node) and not grounded(band, node)
+                    or node in band_levels(corner, band, state))
     bench.run(name, deck(corner, band, code, held(RELEASE),
                          running_analysis(ic, stop, FREQUENCY_STEP, f"{name}.txt", vectors)), minutes=10)
     waves = measure.read_wrdata(bench.folder() / f"{name}.txt", vectors)

@@ -339,3 +339,13 @@ def test_band_grounds_only_its_own_capacitor_nodes():
     assert quad.grounded(1, "xring.xb1.p0") and quad.grounded(1, "xring.xb4.xm0n.di")
     assert not quad.grounded(1, "xring.xb1.p1") and not quad.grounded(0, "xring.xb1.p0")
     assert quad.grounded(6, "xring.xb3.n2") and not quad.grounded(6, "xring.xb3.n0")
+
+
+def test_band_levels_of_band_five():
+    state = {"xring.xb2.p0": 2.1, "xring.xb2.n2": 1.9, "xring.xb2.p1": 2.1, "xring.xb2.xm0p.di": 2.0}
+    levels = quad.band_levels({"vdd": 2.5, "vddd": 1.2}, 5, state)
+    assert (levels["b0"], levels["b1"], levels["b2"]) == (1.2, 0.0, 1.2)
+    assert (levels["bh0"], levels["bh1"], levels["bh2"]) == (2.5, 0.0, 2.5)
+    assert (levels["xdac.band1"], levels["xdac.bandn1"]) == (0.0, 2.5)
+    assert levels["xring.xb2.p0"] == levels["xring.xb2.n2"] == 0.0
+    assert "xring.xb2.p1" not in levels and "xring.xb2.xm0p.di" not in levels

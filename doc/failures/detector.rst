@@ -32,3 +32,21 @@ Offset moved by self-heating
 An npn13G2 with Nx=1 has a thermal time constant of about 5 ns, so data held static from the
 operating point moved the offset by about 1 ps. The offset testbench now toggles its
 ring-like source at 3.2 GHz before the edge that it measures.
+
+Cost of a sample
+----------------
+
+The offset search ran twelve trials from a bracket of 25 ps on either side at a 0.5 ps step,
+about 2.8 minutes of one thread a sample. It now starts with the crossings aligned, steps
+out by 2 ps, doubled each time, until EARLY flips, and halves the bracket down to 0.0625 ps,
+which takes 8 or 9 trials for offsets under 4 ps. The step is 1 ps and each trial stops
+0.7 ns after the clock edge, so a sample takes under a minute. A first cut that moved the
+test edge from 1.2 to 0.9 ns failed every trial, because EARLY had not cleared from the
+preset by the clock edge. A trial whose EARLY has not settled to within 20% of a rail by its
+end now fails.
+
+The search's own test runs the bench's control lines on a stand-in detector, a
+sample-and-hold pair behind ideal switches. Its first slave shared charge with the master
+and read the wrong sign, and the switches, which change state only at time points, moved
+the flip by half a step, so the stand-in has a buffer between its latches and runs at a
+0.1 ps step.

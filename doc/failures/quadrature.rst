@@ -2,11 +2,13 @@ Quadrature testbench failures
 =============================
 
 The quadrature bench (``benches/quad.py``) runs the ring on the tail DAC with the I and Q
-line drivers on stages 1 and 3, and a driver's load on stages 2 and 4. Every run starts from
-a 500 ns power-up of those cells with the ring held on its reference input, given as initial
-conditions, because the DAC needs about 150 ns to settle. The bench finds the band and code
-that give 3.2 GHz, lets the ring warm up for 35 ns, and measures the four consecutive phase
-spacings (CKI_P to CKQ_P to CKI_N to CKQ_N to CKI_P) over 8 cycles.
+line drivers on stages 1 and 3, and a driver's load on stages 2 and 4. Each sample powers the
+cells up once, for 500 ns at mid code with the ring held on its reference input, because the
+DAC needs about 150 ns to settle. The held ring is released at each band it scans, starting
+at band 1, until one band runs above 3.2 GHz and the next below. The bias then settles for
+200 ns at the chosen band and code. A 2.5 ns warm-up gives each npn's running temperature,
+and the measured run starts from the held state at those temperatures and measures the four
+consecutive phase spacings (CKI_P to CKQ_P to CKI_N to CKQ_N to CKI_P) over 2 cycles.
 
 Outputs that never toggled
 --------------------------
@@ -41,3 +43,47 @@ The old figure compared I+ with Q+ and I- with Q-, so a duty error shared by I a
 never showed. The figure is now the largest deviation from T/4 of the four consecutive
 spacings, each against its own cycle's period, and ``tests/test_quad.py`` checks it on
 known spacings, on swapped and missing edges and on NaN.
+
+Cost of a sample
+----------------
+
+With the 35 ns warm-up, five power-ups and a frequency run for each band, a sample took
+about 4.2 minutes of one thread at typical on the shared machine, and about 5 in CI. The
+cuts below bring it to about 1.5 minutes. Each was checked against the old bench on
+nominal and on samples 1 to 3 at typical.
+
+A wider step in the supply ramp
+  With the power-up's step bound opened from 0.5 to 2 ns, samples 1 and 2 stopped on a
+  vanishing time step 6 ns into the supply ramp, in a follower of the retimer's dummy
+  load. The ramp now runs to 40 ns at 0.5 ns, and the rest of the power-up runs from its
+  last point at 4 ns.
+
+A start from a saved state with uic
+  The npn's inner nodes are not in a saved state, so a run started from one with ``uic``
+  stopped at its first time point. Every run from a saved state now gives all its nodes
+  as initial conditions and solves an operating point.
+
+Latches left to the operating point
+  With the new code's latches left free, the operating point of the settling run needed
+  about 20 s of gmin stepping. The latches now start at their old state and switch in the
+  transient.
+
+Floating capacitor nodes
+  A cap_bank switch that is off leaves its capacitors' inner node floating, and the supply
+  ramp charges it to about 2.1 V. An operating point puts it at 0 V, which made the ring
+  2% slow, so these nodes are carried over from the power-up. A node that the scanned
+  band grounds, given its floating level, made the band read 0.3% slow for nanoseconds, so
+  the scan leaves those nodes to the operating point.
+
+A balanced closed ring
+  An operating point of the closed ring, with every pair balanced as the average heating
+  of a running ring, failed without a guess and took 78 s of gmin stepping with one. Each
+  pair's temperatures set to their held mean then left 0.15 to 0.22 ps of error on samples
+  1 and 2, because a running pair runs about 30% hotter than that mean, and unequally
+  where its duty is off. The warm-up now measures each npn's cycle-averaged temperature
+  over its first and last whole cycles and takes the value that they lead to on the
+  npn13G2's single thermal pole (rth times cth, 4.9 ns).
+
+A scan window of one cycle
+  A 0.7 ns window held only two rising edges of band 2 at typical, so the scan failed. The
+  window is 1.1 ns, two whole cycles of a band at 2.7 GHz.
