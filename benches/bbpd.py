@@ -16,12 +16,15 @@ RING_PERIOD = 312.5e-12
 STOP = TEST + 0.8e-9
 STEP_MAX = 1e-12
 
-# Search for the ring delay at which EARLY flips. The first trial has the crossings aligned,
-# the next ones step out by REACH, doubled each time up to FARTHEST, until EARLY flips, and
-# the bracket is then halved until it is no wider than BRACKET.
-REACH = 2e-12
-FARTHEST = 32e-12
-BRACKET = 0.0625e-12
+# Search for the ring delay at which EARLY flips. The first trial starts the ring's fourth
+# rising edge RING_DELAY after TEST, which puts its crossing within a few picoseconds of the
+# reference's at every corner. The next trials step out by REACH, doubled each time up to
+# FARTHEST, until EARLY flips, and the bracket is then halved until it is no wider than
+# BRACKET.
+RING_DELAY = 58e-12
+REACH = 1.5e-12
+FARTHEST = 24e-12
+BRACKET = 0.094e-12
 TRIALS = 16
 
 # Tail DAC alone, powered up from zero with code and band held low.
@@ -134,28 +137,7 @@ CONTROL = """
 .control
 set noaskquit
 
-* Align the two crossings
-tran {step} {stop} 0 {step}
-let dref = v(rp) - v(rn)
-let dring = v(rip) - v(rin)
-meas tran tref when dref=0 rise=1 from={test}
-meas tran tring when dring=0 rise=1 from={look}
-meas tran ref_edge trig dref val={edge_low} rise=1 td={test} targ dref val={edge_high} rise=1 td={test}
-meas tran ring_edge trig dring val={edge_low} rise=1 td={look} targ dring val={edge_high} rise=1 td={look}
-meas tran ipd avg i(vdda_pd) from=0 to={stop}
-meas tran ipdd avg i(vddd_pd) from=0 to={stop}
-meas tran irb avg i(vdda_rb) from=0 to={stop}
-meas tran irbd avg i(vddd_rb) from=0 to={stop}
-let value = ref_edge * 1e12
-echo "ref_edge_ps = $&value"
-let value = ring_edge * 1e12
-echo "ring_edge_ps = $&value"
-let value = -(ipd * {vdd} + ipdd * {vddd}) * 1e3
-echo "bbpd_power_mw = $&value"
-let value = -(irb * {vdd} + irbd * {vddd}) * 1e3
-echo "ref_buffer_power_mw = $&value"
-let value = {ring_delay} + tref - tring
-set trial = "$&value"
+set trial = {ring_delay}
 set reach = {reach}
 set low = 0
 set high = 0
@@ -184,6 +166,22 @@ while $done eq 0
   meas tran vend find v(early) at={end}
   meas tran vpeak max v(early) from=tclk to={stop}
   let gap = tring - tref
+  if $count eq 0
+    meas tran ref_edge trig dref val={edge_low} rise=1 td={test} targ dref val={edge_high} rise=1 td={test}
+    meas tran ring_edge trig dring val={edge_low} rise=1 td=$&look targ dring val={edge_high} rise=1 td=$&look
+    meas tran ipd avg i(vdda_pd) from=0 to={stop}
+    meas tran ipdd avg i(vddd_pd) from=0 to={stop}
+    meas tran irb avg i(vdda_rb) from=0 to={stop}
+    meas tran irbd avg i(vddd_rb) from=0 to={stop}
+    let value = ref_edge * 1e12
+    echo "ref_edge_ps = $&value"
+    let value = ring_edge * 1e12
+    echo "ring_edge_ps = $&value"
+    let value = -(ipd * {vdd} + ipdd * {vddd}) * 1e3
+    echo "bbpd_power_mw = $&value"
+    let value = -(irb * {vdd} + irbd * {vddd}) * 1e3
+    echo "ref_buffer_power_mw = $&value"
+  end
   let resolve = 0
   if vpeak gt {half}
     meas tran tlast when v(early)={half} cross=last
@@ -264,8 +262,8 @@ def search_values(vdd, vddd, vbn):
         "vdd": vdd, "vddd": vddd, "vbn": vbn, "half": vddd / 2, "vlow": vdd - 0.3,
         "settled_low": 0.2 * vddd, "settled_high": 0.8 * vddd,
         "preset": PRESET, "high": (TEST - PRESET) / 2, "period": TEST - PRESET, "test": TEST,
-        "ring_delay": TEST + 200e-12, "ring_start": TEST + 200e-12 - 3 * RING_PERIOD,
-        "ring_period": RING_PERIOD, "ring_high": RING_PERIOD / 2 - 40e-12, "look": TEST + 100e-12,
+        "ring_delay": TEST + RING_DELAY, "ring_start": TEST + RING_DELAY - 3 * RING_PERIOD,
+        "ring_period": RING_PERIOD, "ring_high": RING_PERIOD / 2 - 40e-12,
         "reach": REACH, "farthest": FARTHEST, "bracket": BRACKET, "trials": TRIALS,
         "stop": STOP, "end": STOP - 10e-12, "step": STEP_MAX,
         "edge_low": -0.18, "edge_high": 0.18,

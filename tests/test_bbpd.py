@@ -65,7 +65,7 @@ Rlate early 0 50
 """
 
 
-def search_log(tmp_path, monkeypatch, clock_delay, reference_delay=10 * PS, stuck=None):
+def search_log(tmp_path, monkeypatch, clock_delay, reference_delay=58 * PS, stuck=None):
     """Log of the bench's search run on the stand-in."""
     assert shutil.which("ngspice"), "ngspice is missing, so the detector search cannot run"
     for name, text in (("header.spice", "* no models\n"), ("cells.spice", "* no cells\n")):
@@ -84,20 +84,20 @@ def search_log(tmp_path, monkeypatch, clock_delay, reference_delay=10 * PS, stuc
 # Known answers in both orders
 
 def test_offset_of_a_late_clock(tmp_path, monkeypatch):
-    found = bbpd.offset_figures(search_log(tmp_path, monkeypatch, 11.3 * PS))
+    found = bbpd.offset_figures(search_log(tmp_path, monkeypatch, 59.3 * PS))
     assert found["signed_offset_ps"] == pytest.approx(1.3, abs=0.1)
     assert found["offset_ps"] == pytest.approx(1.3, abs=0.1)
     assert found["bracket_ps"] <= 0.1
 
 
 def test_offset_of_an_early_clock(tmp_path, monkeypatch):
-    found = bbpd.offset_figures(search_log(tmp_path, monkeypatch, 10 * PS, reference_delay=12.7 * PS))
+    found = bbpd.offset_figures(search_log(tmp_path, monkeypatch, 58 * PS, reference_delay=60.7 * PS))
     assert found["signed_offset_ps"] == pytest.approx(-2.7, abs=0.1)
     assert found["offset_ps"] == pytest.approx(2.7, abs=0.1)
 
 
 def test_offset_beyond_the_first_reach(tmp_path, monkeypatch):
-    found = bbpd.offset_figures(search_log(tmp_path, monkeypatch, 19 * PS))
+    found = bbpd.offset_figures(search_log(tmp_path, monkeypatch, 67 * PS))
     assert found["signed_offset_ps"] == pytest.approx(9, abs=0.1)
     assert found["search_trials"] <= 12
 
@@ -105,7 +105,7 @@ def test_offset_beyond_the_first_reach(tmp_path, monkeypatch):
 # A detector that never flips, or a garbled log
 
 def test_stuck_early_fails(tmp_path, monkeypatch):
-    text = search_log(tmp_path, monkeypatch, 11 * PS, stuck=0)
+    text = search_log(tmp_path, monkeypatch, 59 * PS, stuck=0)
     with pytest.raises(BenchError, match="did not flip"):
         bbpd.offset_figures(text)
 
