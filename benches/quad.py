@@ -61,11 +61,13 @@ FIRST_BAND = 1
 # pair's duty is off. Each npn13G2 of Nx=1 has one thermal pole, rth times cth from the kit's
 # model card. So the ring first runs WARM_UP from its held state at WARM_UP_STEP, and each
 # device's temperature is taken where the cycle averages of its first and last whole cycles
-# lead. The measured run starts from the held state with those temperatures.
+# lead. A second such run from those temperatures takes in the change of the pairs' duty
+# with their heat, and the measured run starts from the held state with its temperatures.
 THERMAL_TAU = 3.26e3 * 4 ** 0.9 * 1.60e-12 * 0.25 ** 0.95
 WARM_UP = 2.5e-9
 WARM_UP_STEP = 5e-12
 WARM_UP_SKIP = 0.4e-9
+WARM_UPS = 2
 
 # Measured run: the held ring released at RELEASE, and CYCLES whole cycles measured from SKIP
 SKIP = 1.0e-9
@@ -452,17 +454,20 @@ def scan(corner, state):
 
 
 def warm_up(corner, band, code, state):
-    """Settled temperatures of the signal path's npn, from a short run released from a held
-    state."""
-    start = {**state, **running_heat(state)}
-    nodes = sorted(node for node in start
+    """Settled temperatures of the signal path's npn, from short runs released from a held
+    state, each from the temperatures that the one before led to."""
+    heat = running_heat(state)
+    nodes = sorted(node for node in state
                    if node.endswith(".t") and node.startswith(tuple(prefix for prefix, _ in SWITCHING) + ("xring.xs1.",)))
     vectors = ["v(t1p)", "v(t1n)"] + [f"v({node})" for node in nodes]
-    ic = conditions(start, lambda node: not SOURCED.match(node))
-    bench.run("warm_up", deck(corner, band, code, held(RELEASE),
-                              running_analysis(ic, WARM_UP, WARM_UP_STEP, "warm_up.txt", vectors)), minutes=10)
-    waves = measure.read_wrdata(bench.folder() / "warm_up.txt", vectors)
-    return settled_heat(waves, nodes, RELEASE + WARM_UP_SKIP)
+    for index in range(WARM_UPS):
+        name = f"warm_up_{index + 1}"
+        ic = conditions({**state, **heat}, lambda node: not SOURCED.match(node))
+        bench.run(name, deck(corner, band, code, held(RELEASE),
+                             running_analysis(ic, WARM_UP, WARM_UP_STEP, f"{name}.txt", vectors)), minutes=10)
+        waves = measure.read_wrdata(bench.folder() / f"{name}.txt", vectors)
+        heat = settled_heat(waves, nodes, RELEASE + WARM_UP_SKIP)
+    return heat
 
 
 def quadrature_run(corner, band, code, state, heat):

@@ -36,11 +36,12 @@ ring-like source at 3.2 GHz before the edge that it measures.
 Cost of a sample
 ----------------
 
-The offset search ran twelve trials from a bracket of 25 ps on either side at a 0.5 ps step,
-about 2.8 minutes of one thread a sample. It now starts with the crossings aligned, steps
-out by 2 ps, doubled each time, until EARLY flips, and halves the bracket down to 0.0625 ps,
-which takes 8 or 9 trials for offsets under 4 ps. The step is 1 ps and each trial stops
-0.7 ns after the clock edge, so a sample takes under a minute. A first cut that moved the
+The offset search ran an alignment run and twelve trials from a bracket of 25 ps on either
+side at a 0.5 ps step, about 2.8 minutes of one thread a sample. Its first trial is now the
+alignment run, with the ring crossing placed within a few picoseconds of the reference's.
+The search steps out by 1.5 ps, doubled each time, until EARLY flips, and halves the bracket
+down to 0.094 ps, which takes 7 runs for offsets under 1.5 ps and 8 up to 4.5 ps. The step
+is 1 ps and each trial stops 0.7 ns after the clock edge, so a sample takes under a minute. A first cut that moved the
 test edge from 1.2 to 0.9 ns failed every trial, because EARLY had not cleared from the
 preset by the clock edge. A trial whose EARLY has not settled to within 20% of a rail by its
 end now fails.

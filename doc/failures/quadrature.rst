@@ -73,7 +73,8 @@ Floating capacitor nodes
   ramp charges it to about 2.1 V. An operating point puts it at 0 V, which made the ring
   2% slow, so these nodes are carried over from the power-up. A node that the scanned
   band grounds, given its floating level, made the band read 0.3% slow for nanoseconds, so
-  the scan leaves those nodes to the operating point.
+  the scan grounds those nodes. Left free, they and the band's latches cost the scan's
+  operating point about 15 s of gmin stepping at nominal, so they start at their levels.
 
 A balanced closed ring
   An operating point of the closed ring, with every pair balanced as the average heating
@@ -82,7 +83,10 @@ A balanced closed ring
   1 and 2, because a running pair runs about 30% hotter than that mean, and unequally
   where its duty is off. The warm-up now measures each npn's cycle-averaged temperature
   over its first and last whole cycles and takes the value that they lead to on the
-  npn13G2's single thermal pole (rth times cth, 4.9 ns).
+  npn13G2's single thermal pole (rth times cth, 4.9 ns). One such warm-up still left
+  sample 3 at 7.91 ps, where a 25 ns run from the same start settled near 7.74 ps, because
+  the pairs' duty moves with their heat. A second warm-up from the first one's
+  temperatures gives 7.80 ps, flat over four cycles.
 
 A scan window of one cycle
   A 0.7 ns window held only two rising edges of band 2 at typical, so the scan failed. The
