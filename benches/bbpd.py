@@ -17,8 +17,9 @@ STOP = TEST + 0.8e-9
 STEP_MAX = 1e-12
 
 # Search for the ring delay at which EARLY flips. The first trial starts the ring's fourth
-# rising edge RING_DELAY after TEST, which puts its crossing within a few picoseconds of the
-# reference's at every corner. The next trials step out by REACH, doubled each time up to
+# rising edge RING_DELAY after TEST, which puts its crossing within a picosecond of the
+# reference's at typical. Where it lies more than REACH away, as at slow and fast, the next
+# trial has the crossings aligned. The trials then step out by REACH, doubled each time up to
 # FARTHEST, until EARLY flips, and the bracket is then halved until it is no wider than
 # BRACKET.
 RING_DELAY = 58e-12
@@ -166,7 +167,9 @@ while $done eq 0
   meas tran vend find v(early) at={end}
   meas tran vpeak max v(early) from=tclk to={stop}
   let gap = tring - tref
+  let realign = 0
   if $count eq 0
+    let realign = abs(gap) gt {reach}
     meas tran ref_edge trig dref val={edge_low} rise=1 td={test} targ dref val={edge_high} rise=1 td={test}
     meas tran ring_edge trig dring val={edge_low} rise=1 td=$&look targ dring val={edge_high} rise=1 td=$&look
     meas tran ipd avg i(vdda_pd) from=0 to={stop}
@@ -198,39 +201,45 @@ while $done eq 0
   let value = max(resolve, $worst)
   set worst = "$&value"
 
-  * Move the end of the bracket that the decision names
-  if decision
-    set low = $trial
-    set have_low = 1
-    let value = gap
-    set gap_low = "$&value"
-  else
-    set high = $trial
-    set have_high = 1
-    let value = gap
-    set gap_high = "$&value"
-  end
-
-  * Halve a closed bracket, or step out from an open one
-  let closed = $have_low * $have_high
-  if closed
-    let value = $high - $low
-    if value le {bracket}
-      set done = 1
-    end
-    let value = ($low + $high) / 2
+  * Centre the search on the crossings when the first trial lies far from them
+  if realign
+    let value = $trial - gap
     set trial = "$&value"
   else
-    if $have_low eq 1
-      let value = $low + $reach
+    * Move the end of the bracket that the decision names
+    if decision
+      set low = $trial
+      set have_low = 1
+      let value = gap
+      set gap_low = "$&value"
     else
-      let value = $high - $reach
+      set high = $trial
+      set have_high = 1
+      let value = gap
+      set gap_high = "$&value"
     end
-    set trial = "$&value"
-    let value = 2 * $reach
-    set reach = "$&value"
-    if $reach gt {farthest}
-      set done = 1
+
+    * Halve a closed bracket, or step out from an open one
+    let closed = $have_low * $have_high
+    if closed
+      let value = $high - $low
+      if value le {bracket}
+        set done = 1
+      end
+      let value = ($low + $high) / 2
+      set trial = "$&value"
+    else
+      if $have_low eq 1
+        let value = $low + $reach
+      else
+        let value = $high - $reach
+      end
+      set trial = "$&value"
+      let value = 2 * $reach
+      set reach = "$&value"
+      if $reach gt {farthest}
+        set done = 1
+      end
     end
   end
   let value = $count + 1

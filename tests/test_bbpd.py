@@ -102,6 +102,11 @@ def test_offset_beyond_the_first_reach(tmp_path, monkeypatch):
     assert found["search_trials"] <= 12
 
 
+def test_offset_with_the_first_trial_far_off(tmp_path, monkeypatch):
+    found = bbpd.offset_figures(search_log(tmp_path, monkeypatch, 41.3 * PS, reference_delay=40 * PS))
+    assert found["signed_offset_ps"] == pytest.approx(1.3, abs=0.1)
+
+
 # A detector that never flips, or a garbled log
 
 def test_stuck_early_fails(tmp_path, monkeypatch):
