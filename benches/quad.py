@@ -20,13 +20,14 @@ MID_CODE = loop.MID_CODE
 LOAD = "50f"
 
 # Power-up from zero with the ring held on its reference input, at mid code. The supply ramp
-# runs to RAMP_END at a step bound of RAMP_STEP, because some mismatch samples stop on a
-# vanishing time step there at a wider bound, and the rest of POWER_UP runs from the ramp's
-# last point at SETTLE_STEP. In some mismatch samples VP still settles with a time constant
-# of about 35 ns at 400 ns. The bias counts as settled when VTAIL and VP move less than
-# DRIFT_V between the last two windows of SETTLED.
+# and the DAC's start-up run to RAMP_END at a step bound of RAMP_STEP, because some mismatch
+# samples stop on a vanishing time step in the ramp at a wider bound, and the rest of
+# POWER_UP runs from the last point at SETTLE_STEP. An operating point taken earlier in the
+# start-up needed 20 s of gmin stepping at one sample. In some mismatch samples VP still
+# settles with a time constant of about 35 ns at 400 ns. The bias counts as settled when
+# VTAIL and VP move less than DRIFT_V between the last two windows of SETTLED.
 POWER_UP = 500e-9
-RAMP_END = 40e-9
+RAMP_END = 150e-9
 RAMP_STEP = 0.5e-9
 SETTLE_STEP = 4e-9
 SETTLED = 50e-9

@@ -55,8 +55,9 @@ nominal and on samples 1 to 3 at typical.
 A wider step in the supply ramp
   With the power-up's step bound opened from 0.5 to 2 ns, samples 1 and 2 stopped on a
   vanishing time step 6 ns into the supply ramp, in a follower of the retimer's dummy
-  load. The ramp now runs to 40 ns at 0.5 ns, and the rest of the power-up runs from its
-  last point at 4 ns.
+  load. The power-up now runs to 150 ns at 0.5 ns, and the rest of it runs from its last
+  point at 4 ns. A split at 40 ns, still inside the DAC's start-up, gave sample 2 an
+  operating point that took 20 s of gmin stepping.
 
 A start from a saved state with uic
   The npn's inner nodes are not in a saved state, so a run started from one with ``uic``
