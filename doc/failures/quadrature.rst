@@ -6,7 +6,7 @@ line drivers on stages 1 and 3, and a driver's load on stages 2 and 4. Each samp
 cells up once, for 500 ns at mid code with the ring held on its reference input, because the
 DAC needs about 150 ns to settle. The held ring is released at each band it scans, starting
 at band 1, until one band runs above 3.2 GHz and the next below. The bias then settles for
-200 ns at the chosen band and code. A 2.5 ns warm-up gives each npn's running temperature,
+200 ns at the chosen band and code. Two 2.5 ns warm-ups give each npn's running temperature,
 and the measured run starts from the held state at those temperatures and measures the four
 consecutive phase spacings (CKI_P to CKQ_P to CKI_N to CKQ_N to CKI_P) over 2 cycles.
 
@@ -32,9 +32,10 @@ Released straight from the held state, the ring gave spacing errors of 1.8 ps at
 that fell by about 2.5% a cycle. Holding the ring leaves one npn13G2 of every pair carrying
 the whole tail current (about 6 K of self-heating) and the other cold, and the pairs'
 temperatures settle with a time constant of about 11 ns once the ring runs. A 30 ns run took
-the error from 2.1 ps down to 0.16 ps. The ring now runs 35 ns at a 10 ps step from the held
-state, and the measured run at a 2 ps step starts from the end of that run. Both runs of one
-sample have the same devices in the same order, so the kit draws the same mismatch in each.
+the error from 2.1 ps down to 0.16 ps. The ring then ran 35 ns at a 10 ps step from the held
+state, and the measured run at a 2 ps step started from the end of that run, until the
+cuts below. Every run of one sample has the same devices in the same order, so the kit draws
+the same mismatch in each.
 
 Like edges only
 ---------------
