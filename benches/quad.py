@@ -35,11 +35,13 @@ DRIFT_V = 50e-6
 BIAS_NODES = ("xring.vtail", "xring.vp")
 
 # The bias at another code settles from the power-up's state over SETTLE, the ring still held,
-# and is checked as the power-up is. A run from a held state has every node but the sources'
+# and settles again from the last point while VTAIL or VP still moves, up to SETTLE_RUNS runs.
+# The power-up's own last part is settled the same way. A run from a held state has every node but the sources'
 # given as initial conditions, the code's latches too, which then switch in the transient. An
 # operating point with the new code's latches left free takes about 20 s of gmin stepping,
 # and uic fails on the npn's inner nodes, which the saved state does not hold.
 SETTLE = 200e-9
+SETTLE_RUNS = 3
 
 # Band scan: the held ring released at RELEASE from the power-up at band 0, with the band's
 # latches and the capacitor nodes that its switches ground left to the operating point. A
@@ -363,23 +365,34 @@ def band_levels(corner, band, state):
 
 
 def settle(corner, band, code, state, duration=SETTLE, label="settle"):
-    """Node voltages of the held ring at a band and code, settled from a saved state at band 0."""
-    name = f"{label}_{band}_{code}"
-    ic = conditions(state, lambda node: not SOURCED.match(node) and not grounded(band, node))
-    log = bench.run(name, deck(corner, band, code, held(), held_analysis(name, duration, SETTLE_STEP, ic)),
-                    minutes=10)
-    check_drift(log, name.replace("_", " "))
-    return last_point(name)
+    """Node voltages of the held ring at a band and code, settled from a saved state at band 0.
+
+    A large step of the code can need more than one run, each from the last point of the one
+    before, up to SETTLE_RUNS.
+    """
+    for index in range(SETTLE_RUNS):
+        name = f"{label}_{band}_{code}" + (f"_{index + 1}" if index else "")
+        free = (lambda node: grounded(band, node)) if index == 0 else (lambda node: False)
+        ic = conditions(state, lambda node: not SOURCED.match(node) and not free(node))
+        log = bench.run(name, deck(corner, band, code, held(), held_analysis(name, duration, SETTLE_STEP, ic)),
+                        minutes=10)
+        state = last_point(name)
+        drift = bias_drift(log)
+        if drift is None:
+            return state
+        print(f"{name}: {drift}, so the bias settles further", flush=True)
+    raise bench.BenchError(f"{drift} in the last of {SETTLE_RUNS} settling runs at band {band}, code {code}")
 
 
-def check_drift(log, run):
+def bias_drift(log):
+    """None once VTAIL and VP have settled, or how far one of them still moved."""
     labels = [node.split(".")[-1] for node in BIAS_NODES]
     found = bench.measures(log, [f"{label}_{window}" for label in labels for window in ("early", "late")])
     for label in labels:
         drift = abs(found[f"{label}_late"] - found[f"{label}_early"])
         if drift > DRIFT_V:
-            raise bench.BenchError(f"{label.upper()} still moved {drift * 1e6:.0f} uV over the last "
-                                   f"{SETTLED * 1e9:g} ns of {run}")
+            return f"{label.upper()} still moved {drift * 1e6:.0f} uV over the last {SETTLED * 1e9:g} ns"
+    return None
 
 
 def last_point(name):

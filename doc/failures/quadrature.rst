@@ -93,3 +93,9 @@ A balanced closed ring
 A scan window of one cycle
   A 0.7 ns window held only two rising edges of band 2 at typical, so the scan failed. The
   window is 1.1 ns, two whole cycles of a band at 2.7 GHz.
+
+A large code step at slow
+  At slow the scan puts 3.2 GHz at code 1014 of band 0, and VP was still moving 109 uV
+  at the end of the 200 ns settling run from mid code. The settling run now continues from
+  its last point while VTAIL or VP still moves, up to three runs. The measured run then
+  finds 3.170 GHz at code 1014, and the bench fails because code 1068 would be needed.
