@@ -44,7 +44,10 @@ down to 0.094 ps, which takes 7 runs for offsets under 1.5 ps and 8 up to 4.5 ps
 is 1 ps and each trial stops 0.7 ns after the clock edge, so a sample takes under a minute. A first cut that moved the
 test edge from 1.2 to 0.9 ns failed every trial, because EARLY had not cleared from the
 preset by the clock edge. A trial whose EARLY has not settled to within 20% of a rail by its
-end now fails.
+end now fails. The first trial placed the ring crossing for typical, 17.5 ps late at fast
+and 24 ps early at slow, so the slow search ran out of reach and failed, and the fast one
+took 12 runs. Where the first trial lies more than 1.5 ps off, the next one now has the
+crossings aligned.
 
 The search's own test runs the bench's control lines on a stand-in detector, a
 sample-and-hold pair behind ideal switches. Its first slave shared charge with the master
