@@ -19,17 +19,20 @@ from loop import (FIT_RUN, GEAR_FINAL, REF_PERIOD, REF_RISE, RETRY_STEP, STEP, b
 BAND = 4
 CODE = 420
 FRACTION = 32
-# The held runs stop a quarter period after REF edge 14. Edges 5 to 14 span the tracked periods
-# of those runs, well after the release and the bias's response to REF starting.
-FIRST_EDGE = 5
-LAST_EDGE = 14
-STOP = REF_RISE + LAST_EDGE * REF_PERIOD + REF_PERIOD / 4
+# The held runs stop a quarter period after REF edge 14, and edges 5 to 14 span their tracked
+# periods. The ring alone settles sooner, so its runs stop after edge 9 to save time.
+LOOP_EDGES = (5, 14)
+RING_EDGES = (3, 9)
 # Share of the ring's frequency that one LSB of code moves near code 420
 LSB_SHARE = 2.4e-4
 FIT_STEP = 4e-12
 
 # Integration of the existing fit, and that of the loop decks
 SOLVERS = {"fit": (FIT_STEP, ""), "loop": (STEP, ".option method=gear rshunt=1e9")}
+# Run REF into the DAC under the loop decks' integration only, because under trap the ring
+# stopped on a vanishing time step in the replica's XQC at the REF rising edge at 12.5 ns.
+# The fit's integration is kept with REF low, to tie the figures to the existing fit.
+RING_RUNS = (("loop", True), ("loop", False), ("fit", False))
 
 # Deck lines replaced in the text that loop.py builds
 REF_LOW = "* REF low, so the DAC's latches pass the code\nvref ref 0 0"
@@ -55,15 +58,20 @@ def cpu_minutes(log):
     return float(found[-1]) / 60
 
 
-def edge_times():
-    return REF_RISE + np.arange(FIRST_EDGE, LAST_EDGE + 1) * REF_PERIOD
+def edge_times(span):
+    first, last = span
+    return REF_RISE + np.arange(first, last + 1) * REF_PERIOD
 
 
-def frequencies(time, positive, negative):
-    """Mean frequency over the reference periods from FIRST_EDGE to LAST_EDGE, and that of each
+def stop_time(span):
+    return REF_RISE + span[1] * REF_PERIOD + REF_PERIOD / 4
+
+
+def frequencies(time, positive, negative, span):
+    """Mean frequency over the reference periods between the edges of span, and that of each
     period, from the rising crossings of the stage 4 output."""
     rising = measure.crossings(time, positive, negative, "rise")
-    edges = edge_times()
+    edges = edge_times(span)
 
     def mean(start, stop):
         inside = rising[(rising >= start) & (rising <= stop)]
@@ -81,11 +89,12 @@ def ring_deck(corner, ic, reference, solver):
     """The existing fit's deck at BAND and CODE, run over the held runs' span, with REF held low
     or running as in the loop, under the fit's or the loop decks' integration."""
     step, options = SOLVERS[solver]
+    stop = stop_time(RING_EDGES)
     text = fit_deck([BAND], CODE, corner, ic)
     if reference:
         text = replace_once(text, REF_LOW, "* REF running as in the loop, into the DAC's latches\n"
-                                           + reference_source(lambda edge: 0.0, STOP))
-    text = replace_once(text, f"tran 4p {FIT_RUN:.4e} 0 4p", f"tran {step} {STOP:.4e} 0 {step}")
+                                           + reference_source(lambda edge: 0.0, stop))
+    text = replace_once(text, f"tran 4p {FIT_RUN:.4e} 0 4p", f"tran {step} {stop:.4e} 0 {step}")
     text = replace_once(text, ".control", f"{options}\n.control\nsave v(xring.s4p) v(xring.s4n) v(isense) v(ref)")
     saved = ["set wr_singlescale", "set wr_vecnames", "wrdata ring.txt v(xring.s4p) v(xring.s4n) v(isense) v(ref)",
              "rusage time", ".endc"]
@@ -100,11 +109,11 @@ def ring_run(corner, ic, reference, solver):
     path = bench.folder() / f"{name}.txt"
     (bench.folder() / "ring.txt").rename(path)
     data = measure.read_wrdata(path, ["v(xring.s4p)", "v(xring.s4n)", "v(isense)", "v(ref)"], repeated_times="last")
-    mean, periods = frequencies(data["time"], data["v(xring.s4n)"], data["v(xring.s4p)"])
-    edges = edge_times()
+    mean, periods = frequencies(data["time"], data["v(xring.s4n)"], data["v(xring.s4p)"], RING_EDGES)
+    edges = edge_times(RING_EDGES)
     inside = (data["time"] >= edges[0]) & (data["time"] <= edges[-1])
     current = float(np.trapezoid(data["v(isense)"][inside], data["time"][inside]) / (edges[-1] - edges[0]))
-    print(f"{name}: {mean / 1e9:.5f} GHz over REF edges {FIRST_EDGE} to {LAST_EDGE}, the fit's own window "
+    print(f"{name}: {mean / 1e9:.5f} GHz over REF edges {RING_EDGES[0]} to {RING_EDGES[1]}, the fit's own window "
           f"{fit_hz / 1e9:.5f} GHz, tail current {current * 1e3:.4f} mA; each period "
           + " ".join(f"{value / 1e9:.5f}" for value in periods), flush=True)
     return {"hz": mean, "current": current, "cpu": cpu_minutes(log), "wall": (clock.time() - started) / 60}
@@ -116,16 +125,15 @@ def ring_runs(corner, results):
     print(f"bias at band {BAND}, code {CODE}: tail current {settled * 1e3:.4f} mA "
           f"({(clock.time() - started) / 60:.1f} min)", flush=True)
     ic = initial_conditions(state, "")
-    for solver in SOLVERS:
-        for reference in (False, True):
-            results[solver, reference] = ring_run(corner, ic, reference, solver)
+    for solver, reference in RING_RUNS:
+        results[solver, reference] = ring_run(corner, ic, reference, solver)
 
 
 # Held loop with INJ_EN low
 
 def free_deck(corner, rest, step):
     preset = {"band": BAND, "code": CODE, "fraction": FRACTION, "gear": GEAR_FINAL}
-    text = loop_deck(corner, [bench.ROOT / "cells" / "ring.sp"], preset, STOP, lambda edge: 0.0,
+    text = loop_deck(corner, [bench.ROOT / "cells" / "ring.sp"], preset, stop_time(LOOP_EDGES), lambda edge: 0.0,
                      top_conditions(rest, True), data="free.txt", step=step)
     text = replace_once(text, INJ_EN_DRIVER, INJ_EN_LOW)
     return replace_once(text, ".endc", "rusage time\n.endc")
@@ -149,13 +157,13 @@ def free_run(corner, results):
         started = clock.time()
         log = bench.run("free", free_deck(corner, rest, RETRY_STEP), minutes=120)
 
-    # Check that the ring ran free at the code from FIRST_EDGE on
+    # Check that the ring ran free at the code in the measured periods
     vddd = corner["vddd"]
     names = ["v(xana.xring.s4p)", "v(xana.xring.s4n)", "v(xana.selp)", "v(xana.seln)", "v(hold)", "v(inj_en)"]
     names += [f"v(c{bit})" for bit in range(10)] + [f"v(gear{bit})" for bit in range(3)]
     data = measure.read_wrdata(bench.folder() / "free.txt", names, repeated_times="last")
     time = data["time"]
-    edges = edge_times()
+    edges = edge_times(LOOP_EDGES)
     inside = (time >= edges[0]) & (time <= edges[-1])
     for name in ("v(hold)", "v(inj_en)"):
         if np.any(data[name][inside] > 0.3 * vddd):
@@ -171,8 +179,8 @@ def free_run(corner, results):
     if np.any(codes != CODE):
         raise bench.BenchError(f"the code ran {codes.min()} to {codes.max()} in the measured periods, not {CODE}")
 
-    mean, periods = frequencies(time, data["v(xana.xring.s4n)"], data["v(xana.xring.s4p)"])
-    print(f"free: {mean / 1e9:.5f} GHz over REF edges {FIRST_EDGE} to {LAST_EDGE} at code {CODE}, gears "
+    mean, periods = frequencies(time, data["v(xana.xring.s4n)"], data["v(xana.xring.s4p)"], LOOP_EDGES)
+    print(f"free: {mean / 1e9:.5f} GHz over REF edges {LOOP_EDGES[0]} to {LOOP_EDGES[1]} at code {CODE}, gears "
           f"{gears.min()} to {gears.max()}; each period " + " ".join(f"{value / 1e9:.5f}" for value in periods),
           flush=True)
     results["free"] = {"hz": mean, "cpu": cpu_minutes(log), "wall": (clock.time() - started) / 60}
@@ -199,17 +207,14 @@ def run():
     if failures:
         raise failures[0]
 
-    # Express each frequency against the ring on REF held low
-    low = results["fit", False]["hz"]
-    figures = {"ring_ref_low_ghz": low / 1e9, "ring_ref_running_ghz": results["fit", True]["hz"] / 1e9,
-               "loop_inj_off_ghz": results["free"]["hz"] / 1e9,
-               "ring_gear_ref_low_ghz": results["loop", False]["hz"] / 1e9,
-               "ring_gear_ref_running_ghz": results["loop", True]["hz"] / 1e9}
-    for name, hz in (("ring_ref_running", results["fit", True]["hz"]), ("loop_inj_off", results["free"]["hz"]),
-                     ("ring_gear_ref_low", results["loop", False]["hz"]),
-                     ("ring_gear_ref_running", results["loop", True]["hz"])):
-        figures[f"{name}_pct"] = (hz / low - 1) * 100
-        figures[f"{name}_lsb"] = (hz / low - 1) / LSB_SHARE
+    # Express each frequency against the ring on REF held low under the same integration
+    low = results["loop", False]["hz"]
+    named = {"loop_inj_off": results["free"]["hz"], "ring_ref_running": results["loop", True]["hz"],
+             "ring_ref_low": low, "ring_fit_ref_low": results["fit", False]["hz"]}
+    figures = {f"{name}_ghz": hz / 1e9 for name, hz in named.items()}
+    for name in ("loop_inj_off", "ring_ref_running", "ring_fit_ref_low"):
+        figures[f"{name}_pct"] = (named[name] / low - 1) * 100
+        figures[f"{name}_lsb"] = (named[name] / low - 1) / LSB_SHARE
     for key, result in results.items():
         label = key if isinstance(key, str) else f"ring_{key[0]}_{'ref' if key[1] else 'low'}"
         figures[f"{label}_cpu_min"] = result["cpu"]
