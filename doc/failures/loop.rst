@@ -162,3 +162,75 @@ The first run of the behavioural loop held at code 436 at typical stopped on a v
 step at 27.5 ns, a REF falling edge, in the replica bias's cascode, where the same deck at code
 468 ran through. A held run that stops this way is run once more at a 4 ps step before the
 bench gives up.
+
+Static error of the held loop at fast
+-------------------------------------
+
+At the fast corner the held transistor loop has no replaced-edge error at code 427.5 of band
+4, while the fit puts the ring alone at 3.2 GHz at code 419.6. Two causes were proposed: the
+kick that each REF edge gives the tail current through the DAC's latches, and injection. To
+tell them apart you run the schematic at fast with
+
+.. code-block:: sh
+
+   make setup rtl
+   signoff sim benches/long.toml discriminate --corner fast --out build/signoff/discriminate-fast
+
+The bench (``benches/loop_discriminate.py``) holds the transistor loop in the final gear at
+band 4, code 420 and fraction 32/64 with INJ_EN held low by a source in place of the
+controller's driver, and beside it runs the fit's DAC-biased ring alone at the same code with
+REF held low and with REF running at 100 MHz. Each frequency is the mean of the stage 4
+output over whole reference periods, edges 5 to 14 in the loop as in the held runs, and edges
+3 to 9 for the ring alone. The loop stayed at code 420 in gear 6 with HOLD low, and SEL never
+opened. The figures below come from that run, except the last row.
+
+=============================  ===========  =======================  ==========  =========  ========
+Run                            REF          Integration              f (GHz)     Offset     LSB
+=============================  ===========  =======================  ==========  =========  ========
+Loop held, INJ_EN low          running      Gear, shunt, 5 ps        3.1937      +0.303 %   +12.6
+Ring alone                     running      Gear, shunt, 5 ps        3.1841      +0.002 %   +0.08
+Ring alone                     low          Gear, shunt, 5 ps        3.1840      0          0
+Ring alone                     low          trap, 4 ps (the fit's)   3.1979      +0.435 %   +18.1
+Ring alone, outside the bench  low          Gear, 5 ps, no shunt     3.1811      -0.092 %   -3.9
+=============================  ===========  =======================  ==========  =========  ========
+
+The offsets are taken against the ring alone with REF low under the loop decks' integration,
+at 0.024 % of frequency an LSB. The last row is the bench's REF-low Gear deck with the shunt
+removed, run once outside the bench.
+
+REF makes no difference to the ring alone (0.08 LSB), so the DAC's kick is not the cause. The
+ring alone with REF running cannot be run under the fit's trap integration: in the bench's
+first version it stopped on a vanishing time step at the REF rising edge at 12.5 ns in the
+replica's XQC, which is why REF is compared under Gear with the shunt.
+
+Injection is not the cause either. With injection off, the loop at code 420 runs at
+3.1937 GHz, 0.203 % (8.5 LSB) below the 3.2002 GHz that the fit's own window gives at that
+code, so the loop's ring reaches 3.2 GHz near code 428.3 without injection. That is within
+1 LSB of the held loop's zero-error code, so injection moves the balance by no more than the
+uncertainty of these runs, about 2 LSB. The 8 LSB is the difference between the fit's deck and the loop's deck, made of three
+parts that nearly cancel:
+
+- Gear with the shunt at a 5 ps step reads the ring 0.435 % (18 LSB) slower than trap at
+  4 ps. Gear alone accounts for 0.525 % of it, and the shunt moves the ring back by 0.092 %.
+- The ring inside the analog top, with its own loads and the reference path, runs 0.303 %
+  (12.6 LSB) faster than the ring alone on tap buffers under the same integration.
+- The fit's window, 2.5 to 7 ns after the release, reads the ring alone 0.072 % (3.0 LSB)
+  high. In the bench's first version, a 145 ns trap run of the ring alone with REF low showed
+  the frequency falling with a time constant of about 12 ns after the release, while the
+  sensed tail current stayed within 0.01 %.
+
+The runs under Gear with the shunt had not quite settled. The loop rose 0.04 % over its nine
+periods and both ring runs 0.05 % over their six, while the runs without the shunt stayed
+within 0.005 %. The shunt moves the bias away from the state that the bias and rest decks
+found without it, so these figures carry about 2 LSB of uncertainty. The REF comparison is
+made between two runs that drift alike and is not affected.
+
+For the behavioural ring, this means you can keep the fit with REF held low, because REF
+running changes nothing and cannot be run under trap. The ring alone under trap does not
+predict the loop's ring, though. Take the fit under the loop decks' integration, from the
+ring in the analog top with INJ_EN low, over periods at least 30 ns after the release, or
+keep moving the fit by the held runs' calibration, which absorbs all three parts.
+
+The loop ran for 44 CPU minutes, and the ring-alone runs took 10.7 (REF running), 10.2
+(REF low) and 14.8 (trap) CPU minutes on the second thread. The run outside the bench took
+10.6 CPU minutes.
