@@ -27,6 +27,7 @@ SWEEP_SETTLE = 2.5e-9
 SWEEP_DRIFT = 0.01
 INJECTED_PERIODS = 3
 STOP_LENGTH = 15e-9
+HELD_LENGTH = 45e-9
 BURST_PERIOD = 1.0e-9
 BURST_EDGES = 3
 WINDOW_MARGIN = 0.75
@@ -36,7 +37,8 @@ TARGETS = {32: 3.2e9, 24: 2.4e9}
 RATIO_BITS = {24: (0, 0), 28: (1, 0), 32: (0, 1)}
 VECTORS = ["v(selp)", "v(seln)", "v(xring.s4p)", "v(xring.s4n)", "v(t1p)", "v(t1n)", "v(div_rst)", "v(win1)",
            "v(win0)", "v(d4p)", "v(d4n)", "v(xsel.tcp)", "v(xsel.tcn)", "v(xsel.ap)", "v(xsel.an)", "v(tc)",
-           "v(ref)", "v(rp)", "v(rn)", "v(xsel.op)", "v(xsel.vo)", "v(xsel.refd)", "v(xdiv.ck)", "v(xdiv.clr)"]
+           "v(ref)", "v(rp)", "v(rn)", "v(xsel.op)", "v(xsel.vo)", "v(xsel.refd)", "v(xdiv.ck)", "v(xdiv.clr)",
+           "v(drst)"]
 
 
 # Waveforms
@@ -224,6 +226,21 @@ def clear_margin(time, clear, clock, vddd):
     return counted[0] - released[-1]
 
 
+def count_restart(time, reference, count, vddd):
+    """Time from REF's last fall to the first TC rise after it, with REF staying low."""
+    falls = edges(time, reference, rising=False, level=vddd / 2)
+    if not len(falls):
+        raise BenchError("REF never fell")
+    returns = edges(time, reference, level=vddd / 2)
+    if len(returns) and returns[-1] > falls[-1]:
+        raise BenchError("REF did not stay low")
+    rises = edges(time, count, level=vddd / 2)
+    rises = rises[rises > falls[-1]]
+    if not len(rises):
+        raise BenchError("TC never rose after REF stopped low, so the dividers stayed in reset")
+    return rises[0] - falls[-1]
+
+
 def settled_swing(time, differential, start):
     """Single-ended swing of a CML pair from the median of its high and its low levels after start."""
     after = np.asarray(differential)[time > start]
@@ -308,13 +325,19 @@ def sweep_deck(settings, slot):
 
 
 def inject_deck(name, ratio, band, code, rises, injection=True, end=None):
-    """Hold from LATCH until RELEASE, then REF rises at `rises` and falls half a period later."""
+    """Hold from LATCH until RELEASE, then REF rises at `rises` and falls half a period later.
+
+    With no rises REF stays low from LATCH and HOLD and DIV_RST never fall."""
     edges_at = [LATCH]
     for index, rise in enumerate(rises):
         following = rises[index + 1] if index + 1 < len(rises) else rise + 10e-9
         edges_at += [rise, rise + min(5e-9, (following - rise) / 2)]
     end = end or edges_at[-1]
-    release = RELEASE + CONTROL_DELAY
+    release = [RELEASE + CONTROL_DELAY] if rises else []
+    if rises:
+        comment = f"its fall at {LATCH * 1e9:.0f} ns holds the ring, the rise at {RELEASE * 1e9:.0f} ns releases it"
+    else:
+        comment = f"it falls at {LATCH * 1e9:.0f} ns during the hold and stays low"
     ratio0, ratio1 = RATIO_BITS[ratio]
     enable = "{vddd}" if injection else "0"
     return f"""
@@ -322,14 +345,14 @@ def inject_deck(name, ratio, band, code, rises, injection=True, end=None):
 * supplies ramp up, the ring runs while the bias settles
 vdda vdda 0 pwl(0 0 1n {{vdd}})
 vddd vddd 0 pwl(0 0 1n {{vddd}})
-* reference, its fall at {LATCH * 1e9:.0f} ns holds the ring, the rise at {RELEASE * 1e9:.0f} ns releases it
+* reference, {comment}
 vref aref 0 pwl({level(edges_at, 1)})
 rref aref ref 100
 xrefbuf ref rp rn vbn vdda vddd 0 ref_buffer
 {bias_sources(code, band)}
 * controller levels
-vhold hold 0 pwl({level([release], 1)})
-vrst div_rst 0 pwl({level([release], 1)})
+vhold hold 0 pwl({level(release, 1)})
+vrst div_rst 0 pwl({level(release, 1)})
 vinj inj_en 0 {enable}
 vr0 ratio0 0 {{vddd*{ratio0}}}
 vr1 ratio1 0 {{vddd*{ratio1}}}
@@ -339,9 +362,10 @@ vsense1 vdda vdda_div4 0
 vsense2 vddd vddd_div4 0
 vsense3 vdda vdda_sel 0
 vsense4 vddd vddd_sel 0
-xdiv4 t2p t2n div_rst d4p d4n d4 vbn vdda_div4 vddd_div4 0 cml_div4
-xdiv d4 ratio0 ratio1 div_rst tc vddd 0 div678
-xsel tc d4p d4n t1p t1n ref hold inj_en selp seln win0 win1 vbn vdda_sel vddd_sel 0 retimer
+xdiv4 t2p t2n drst d4p d4n d4 vbn vdda_div4 vddd_div4 0 cml_div4
+xdiv d4 ratio0 ratio1 drst tc vddd 0 div678
+xsel tc d4p d4n t1p t1n ref hold div_rst inj_en selp seln win0 win1 drst vbn vdda_sel vddd_sel 0 retimer
+xcwdrst drst 0 cparasitic c=10f
 xdummy t3p t3n vdda 0 retimer_dummy
 
 * The start is balanced, so a kick starts the ring.
@@ -501,6 +525,24 @@ def analyse_stop(stop_start):
     return longest_gap(tap_edges, stop_start, stop_start + STOP_LENGTH)
 
 
+def analyse_held(vddd):
+    waves = read_waves(bench.folder() / "held.txt")
+    time = waves["time"]
+    restart = count_restart(time, waves["ref"], waves["tc"], vddd)
+    fall = edges(time, waves["ref"], rising=False, level=vddd / 2)[-1]
+    released = edges(time, waves["drst"], rising=False, level=vddd / 2)
+    released = released[released > fall]
+    tap = waves["t1p"] - waves["t1n"]
+    moving = np.sort(np.concatenate([edges(time, tap), edges(time, tap, rising=False)]))
+    moving = moving[moving > fall + 1e-9]
+    print(f"REF stopped low during the hold: divider clear released "
+          + (f"{(released[0] - fall) * 1e9:.2f} ns" if len(released) else "never")
+          + ", ring running again "
+          + (f"{(moving[0] - fall) * 1e9:.2f} ns" if len(moving) else "never")
+          + f", first TC rise {restart * 1e9:.2f} ns after REF fell", flush=True)
+    return restart
+
+
 def check():
     corner = bench.corner()
     print(f"retimer bench at {corner['name']}", flush=True)
@@ -514,9 +556,13 @@ def check():
     bursts = {ratio: [RELEASE + ratio / expected[ratio] + offset * BURST_PERIOD
                       for offset in range(-BURST_EDGES, BURST_EDGES + 1)] for ratio in (32, 24)}
     ends = {ratio: RELEASE + 1.1 * (INJECTED_PERIODS * ratio + 4) / expected[ratio] + 1e-9 for ratio in (32, 24)}
-    run_parallel({f"free{ratio}": inject_deck(f"free{ratio}", ratio, *settings[ratio], [RELEASE] + bursts[ratio],
-                                              injection=False, end=max(ends[ratio], bursts[ratio][-1] + 1e-9))
-                  for ratio in (32, 24)})
+    # REF stopped low during a hold runs beside them, because it needs only the band and code
+    decks = {f"free{ratio}": inject_deck(f"free{ratio}", ratio, *settings[ratio], [RELEASE] + bursts[ratio],
+                                         injection=False, end=max(ends[ratio], bursts[ratio][-1] + 1e-9))
+             for ratio in (32, 24)}
+    decks["held"] = inject_deck("held", 32, *settings[32], [], injection=False, end=LATCH + HELD_LENGTH)
+    run_parallel(decks)
+    held = analyse_held(corner["vddd"])
     rises = {}
     maps = {}
     for ratio in (32, 24):
@@ -556,6 +602,7 @@ def check():
         "win_early_late_ok": int(early and late),
         "win_margin_ps": min(results[ratio]["win_margin"] for ratio in results) * 1e12,
         "gap_max_ns": gap * 1e9,
+        "tc_after_hold_ns": held * 1e9,
         "clear_margin_d4": min(results[ratio]["clear_margin"] for ratio in results),
         "tc_swing_mv": min(results[ratio]["swing"] for ratio in results) * 1e3,
         "div4_power_mw": power["div4"],

@@ -17,9 +17,10 @@ XRING selp seln rp rn t1p t1n t2p t2n t3p t3n t4p t4n idac iref bh0 bh1 bh2 vbn 
 XPD t4p t4n cp cn EARLY vbn VDDA VDDD VSS bbpd
 
 * dividers and select pulse
-XDIV4 t2p t2n DIV_RST d4p d4n d4 vbn VDDA VDDD VSS cml_div4
-XDIV d4 RATIO0 RATIO1 DIV_RST TC VDDD VSS div678
-XSEL TC d4p d4n t1p t1n REF HOLD INJ_EN selp seln WIN0 WIN1 vbn VDDA VDDD VSS retimer
+* The dividers take their clear from the retimer, which ends it when the hold time limit fires.
+XDIV4 t2p t2n drst d4p d4n d4 vbn VDDA VDDD VSS cml_div4
+XDIV d4 RATIO0 RATIO1 drst TC VDDD VSS div678
+XSEL TC d4p d4n t1p t1n REF HOLD DIV_RST INJ_EN selp seln WIN0 WIN1 drst vbn VDDA VDDD VSS retimer
 XDUMMY t3p t3n VDDA VSS retimer_dummy
 
 * quadrature outputs
@@ -45,4 +46,6 @@ XCW12 vbn VSS cparasitic c=20f
 XCW13 bh0 VSS cparasitic c=8f
 XCW14 bh1 VSS cparasitic c=8f
 XCW15 bh2 VSS cparasitic c=8f
+* divider clear, from the retimer to both dividers
+XCW18 drst VSS cparasitic c=10f
 .ends grevo

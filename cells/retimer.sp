@@ -129,6 +129,15 @@ xnb B S Y VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 
 xpb B SB Y VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass gate for B
 .ends rt_mux
 
+* NOR for the divider clear, which loads it with about 100 fF
+.subckt rt_nor2_clear A B Y VDDD VSS
+xp1 m A VDDD VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ series pair as in rt_nor2_drive, the rise that sets the clear is not timed
+xp2 Y B m VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ series pair, as xp1
+xn1 Y A VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ releases the clear into about 100 fF in tens of ps
+xn2 Y B VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xn1
+XCW1 m VSS cparasitic c=2f
+.ends rt_nor2_clear
+
 * NOR for a converter's 12 um input pair
 .subckt rt_nor2_drive A B Y VDDD VSS
 xp1 m A VDDD VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ series pair, four times rt_nor2
@@ -167,7 +176,7 @@ XCW1 e VSS cparasitic c=2f
 .ends rt_input
 
 
-.subckt retimer TC D4P D4N CKP CKN REF HOLD INJ_EN SELP SELN WIN0 WIN1 VBN VDDA VDDD VSS
+.subckt retimer TC D4P D4N CKP CKN REF HOLD DIV_RST INJ_EN SELP SELN WIN0 WIN1 DRST VBN VDDA VDDD VSS
 * gate phase, ph is high while CKN is high
 * The flip-flops' clock cph is shifted straight from the tap, one CML stage earlier than ph.
 xin CKN CKP ph phb VDDA VSS rt_input
@@ -221,8 +230,17 @@ xmzt zs VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $
 xrz VDDA zo VSS rppd w=0.5u l=19u $ 10 k
 xcz VDDA zo cap_cmim w=29u l=29u $ 1.25 pF, 12.5 ns, so 20 ns to the 80 % threshold
 xqt1 hp xr2 et VSS npn13G2 Nx=1 $ override, clears the hold latch
-xqt2 VDDA zo et VSS npn13G2 Nx=1 $ pair with xqt1
+xqt2 limit zo et VSS npn13G2 Nx=1 $ pair with xqt1
 xmt et VBN VSS VSS sg13_hv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the latch tail
+xrl VDDA limit VSS rppd w=1u l=5.5u $ 300 mV at the override's 200 uA, so limit rises as the override fires
+
+* divider clear, DIV_RST until the hold time limit fires
+* The override's idle side is the flag, so the clear follows the same zo as the hold latch.
+* Its converter trips as the flag passes xr1, a little before the override flips the hold
+* latch, so the clear is released while the ring still stands, as in a normal restart.
+xcl limit xr1 limited VBN VDDA VDDD VSS rt_tocmos
+xi12 DIV_RST resetb VDDD VSS rt_drive
+xg12 resetb limited DRST VDDD VSS rt_nor2_clear
 
 * select, SEL = gate phase and (hold or P), both late inputs on upper pairs
 xsh hp hn hsp hsn VBN VDDA VSS rt_shift m=2
@@ -328,4 +346,7 @@ XCW66 rfa VSS cparasitic c=1f
 XCW67 rfb VSS cparasitic c=1f
 XCW68 nbp VSS cparasitic c=1f
 XCW69 nb VSS cparasitic c=4f
+XCW70 limit VSS cparasitic c=3f
+XCW71 limited VSS cparasitic c=2f
+XCW72 resetb VSS cparasitic c=2f
 .ends retimer

@@ -199,3 +199,26 @@ def test_settled_swing_ignores_overshoot():
     assert retimer.settled_swing(time, pair, 0.5 * NS) == pytest.approx(0.3, abs=1e-3)
     with pytest.raises(BenchError):
         retimer.settled_swing(time, np.full(time.shape, -0.3), 0.5 * NS)
+
+
+def test_count_restart_known_missing_and_garbled():
+    print("first TC rise after REF stops low during a hold")
+    time = np.arange(0, 60 * NS, 10 * PS)
+    reference = np.where(time < 20 * NS, 1.2, 0.0)
+    count = square(time, 10 * NS, 50 * NS, high=1.2, low=0.0)
+    count[time < 48 * NS] = 0.0
+    assert retimer.count_restart(time, reference, count, 1.2) == pytest.approx(30 * NS, abs=15 * PS)
+
+    # No TC edge, REF never falling or coming back, and NaN all fail
+    with pytest.raises(BenchError):
+        retimer.count_restart(time, reference, np.zeros(time.shape), 1.2)
+    with pytest.raises(BenchError):
+        retimer.count_restart(time, np.full(time.shape, 1.2), count, 1.2)
+    with pytest.raises(BenchError):
+        retimer.count_restart(time, np.where(time < 55 * NS, reference, 1.2), count, 1.2)
+    garbled = count.copy()
+    garbled[3000] = np.nan
+    with pytest.raises(BenchError):
+        retimer.count_restart(time, reference, garbled, 1.2)
+    with pytest.raises(BenchError):
+        retimer.count_restart(time, reference, count[:-5], 1.2)
