@@ -365,6 +365,7 @@ vsense4 vddd vddd_sel 0
 xdiv4 t2p t2n drst d4p d4n d4 vbn vdda_div4 vddd_div4 0 cml_div4
 xdiv d4 ratio0 ratio1 drst tc vddd 0 div678
 xsel tc d4p d4n t1p t1n ref hold div_rst inj_en selp seln win0 win1 drst vbn vdda_sel vddd_sel 0 retimer
+* clear wire to both dividers, as in the analog top
 xcwdrst drst 0 cparasitic c=10f
 xdummy t3p t3n vdda 0 retimer_dummy
 

@@ -224,11 +224,11 @@ xdh dc dcb dhp dhn nb VDDA VSS rt_tocml
 xhl dhp dhn cphb cph hp hn VBN VDDA VSS rt_latch mt=2 lr=11.3u
 
 * hold time limit, ends a hold that lasts about 20 ns
-* The tail is a low-Vdsat device on NB, because a VBN tail sat in triode under the 1.2 V
-* drive, sank 34 uA and left zo 0.34 V down, short of the 0.42 V threshold.
-xmz1 zo dc zs VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide, holds zs up at 1.14 V drive
-xmz2 VDDA dcb zs VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ pair with xmz1
-xmzt zs nb VSS VSS sg13_lv_nmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 50 uA, a copy of the NB diode
+* The pair is npn on the hold converter's CML output, as in the one-shot, because an hv NMOS
+* pair driven from the 1.2 V NOR left its tail in triode, and zo never reached the threshold.
+xqz1 zo dhp zs VSS npn13G2 Nx=1 $ sinks 50 uA from the RC during a hold
+xqz2 VDDA dhn zs VSS npn13G2 Nx=1 $ pair with xqz1
+xmzt zs VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA, as xmr, so zo and the threshold track
 xrz VDDA zo VSS rppd w=0.5u l=19u $ 10 k
 xcz VDDA zo cap_cmim w=29u l=29u $ 1.25 pF, 12.5 ns, so 20 ns to the 80 % threshold
 xqt1 hp xr2 et VSS npn13G2 Nx=1 $ override, clears the hold latch
@@ -250,7 +250,7 @@ xg4 pn pp hsn hsp zp zn VBN VDDA VSS rt_and mt=4 lr=5.5u
 xsg ph phb gp gn VBN VDDA VSS rt_shift m=2
 xg5 zn zp gp gn SELP SELN VBN VDDA VSS rt_and mt=6 lr=3.6u
 
-* low-Vdsat bias for the three converters and the hold time limit
+* low-Vdsat bias for the three converters
 xmnb nbp VBN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA
 xpnb nbp nbp VDDA VDDA sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide, leaves xmnb the VBN diode's Vds
 xpnm nb nbp VDDA VDDA sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror of xpnb, 50 uA
