@@ -238,7 +238,7 @@ xrl VDDA limit VSS rppd w=1u l=5.5u $ 300 mV at the override's 200 uA, so limit 
 
 * divider clear, DIV_RST until the hold time limit fires
 * The override's idle side is the flag, so the clear follows the same zo as the hold latch.
-* The clear lets go about 2 ns after the ring restarts. Without REF no landing cycle is kept,
+* The clear lets go 1 to 3 ns after the ring restarts. Without REF no landing cycle is kept,
 * so that is harmless, and TC runs at its period from its first count.
 xcl limit xr1 limited VBN VDDA VDDD VSS rt_tocmos
 xi12 DIV_RST resetb VDDD VSS rt_drive

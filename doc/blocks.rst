@@ -16,7 +16,7 @@ CML               Differential pair in the VDDA domain. High is VDDA, low is VDD
                   (300 mV +-10% per side at every code and corner). Every ring tap, the
                   reference at the mux, SEL and the divider clocks use it.
 CMOS 1.2 V        Full swing between VSS and VDDD. REF, the controller's ports, EARLY,
-                  WIN, TC, D4 and RATIO use it.
+                  WIN, TC, D4, DRST and RATIO use it.
 CMOS 2.5 V        Full swing between VSS and VDDA. Only the latched band bits (BH) use it.
 ================  ======================================================================
 
@@ -60,7 +60,8 @@ ref_buffer      REF RP RN VBN VDDA VDDD VSS
 bbpd            DP DN CP CN EARLY VBN VDDA VDDD VSS
 cml_div4        CKP CKN RST D4P D4N D4 VBN VDDA VDDD VSS
 div678          D4 RATIO0 RATIO1 RST TC VDDD VSS
-retimer         TC D4P D4N CKP CKN REF HOLD INJ_EN SELP SELN WIN0 WIN1 VBN VDDA VDDD VSS
+retimer         TC D4P D4N CKP CKN REF HOLD DIV_RST INJ_EN SELP SELN WIN0 WIN1 DRST VBN
+                VDDA VDDD VSS
 line_driver     INP INN OUTP OUTN VBN VDDA VSS
 ring            SELP SELN RP RN T1P T1N T2P T2N T3P T3N T4P T4N IDAC IREF BH0 BH1 BH2
                 VBN VDDA VSS
@@ -89,23 +90,33 @@ bbpd
 
 cml_div4
   D4P, D4N are the divide-by-4 output in CML, D4 the same in CMOS 1.2 V for ``div678``.
-  RST is DIV_RST (CMOS 1.2 V, high resets). It is released while HOLD keeps the ring
-  stopped, so the divider starts from the same state at every corner.
+  RST is the retimer's DRST (CMOS 1.2 V, high resets), which follows DIV_RST. It is
+  released while HOLD keeps the ring stopped, so the divider starts from the same state at
+  every corner.
 
 div678
   RATIO1, RATIO0 of 00, 01 and 10 divide D4 by 6, 7 and 8 (N = 24, 28, 32). TC is high for
-  one D4 period each cycle. While RST is high the counter is held, and its first TC after
-  RST falls comes a fixed number of D4 periods later.
+  one D4 period each cycle. RST is the retimer's DRST, as for ``cml_div4``. While RST is high
+  the counter is held, and its first TC after RST falls comes a fixed number of D4 periods
+  later.
 
 retimer
   TC is captured with D4P, cut to one ring cycle with two flip-flops on CKP, CKN (stage 1's
   tap) and gated with the stage 1 complement, so that SEL is half a ring period wide and
   centred on the replaced edge at stage 1's select pair. A one-shot of rppd and cap_cmim
   ends any SEL pulse after about 1 ns. HOLD high forces SEL high, and the first stage 1
-  edge after REF rises clears it. With HOLD low, INJ_EN low keeps SEL low. WIN1, WIN0 are sampled on each
+  edge after REF rises clears it. Without a REF edge the hold time limit clears it about
+  20 ns after REF falls. With HOLD low, INJ_EN low keeps SEL low. WIN1, WIN0 are sampled on each
   REF rising edge: 01 when the SEL window has not opened, 11 when it is open and 10 when it
   is over. The window flags span one ring cycle around the replaced edge, and they keep
   running while INJ_EN is low.
+
+  DRST is the clear of both dividers, and it is driven for about 100 fF. It follows
+  DIV_RST until a hold with REF low has lasted long enough for the hold time limit to fire.
+  Then DRST falls, 1 to 3 ns after the limit releases the ring, and it stays low until REF
+  rises or HOLD falls. A reference that stops low during HOLD therefore releases the
+  dividers as well as the ring, and TC runs on. A REF edge within 10 ns of the hold, as in
+  every normal hold, never reaches the limit, so DRST is DIV_RST delayed by two gates.
 
 tail_dac
   CODE (C9 is the MSB) and BAND (B2 is the MSB) are latched together on the falling edge of
@@ -211,9 +222,12 @@ period, so a register fills only if TC runs at more than six times the reference
 of the ring's range (5.5 GHz at fast and N = 24) TC runs at 2.3 times the reference. LOCK's asynchronous clear and the gate on INJ_EN come from REF_LOST through
 a reset synchroniser on REF, so they act at once and are released on the second REF edge.
 
-Note that a reference that stops while DIV_RST is high holds the dividers, so TC stops and
-REF_LOST cannot rise. The retimer ends HOLD after about 20 ns and the ring runs free at the
-held code with INJ_EN low, but LOL and REF_LOST stay low until the reference returns.
+A reference that stops low while HOLD and DIV_RST are high is ended by the retimer's hold
+time limit. About 20 ns after REF falls the ring runs free at the held code with INJ_EN low,
+and the retimer drops the dividers' clear (DRST) about 2 ns later, so TC runs again and the
+reference monitor can count it. The first TC rise comes 29.8 ns after REF falls at typical,
+34.1 ns at slow and 25.6 ns at fast (retimer bench, on the schematic). The controller's own tests still model the dividers as
+held while DIV_RST is high.
 
 States
 ~~~~~~

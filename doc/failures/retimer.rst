@@ -91,6 +91,82 @@ release to the counter's first clock edge as a fraction of the D4 period
 at slow and 0.82 at ss and -40 C. With the 25 ns power-up the unchanged cells gave 0.73 at ss
 and -40 C, which points to the short power-up as the cause of the late forced edge.
 
+Dividers held in reset with REF stopped during HOLD
+---------------------------------------------------
+
+When the controller realigns the ring it raises HOLD and DIV_RST for one REF period. A REF
+that stopped low in that period stopped the ring, and the hold time limit was meant to
+restart it after about 20 ns. DIV_RST went straight from the controller to cml_div4 and
+div678, and the controller releases it only on a REF edge, so the dividers stayed in reset
+and TC never toggled. The reference monitor counts TC edges without a REF edge, so it never
+saw the loss and REF_LOST stayed low.
+
+The retimer now drives the dividers' clear (DRST). DRST follows DIV_RST until the hold time
+limit fires and is low from then until REF rises or HOLD falls. The flag is the idle side of
+the limit's override pair, which now has a 1.5 kohm load, so the clear and the hold latch
+follow the same RC. A copy of the WIN flags' CML to CMOS converter turns the flag into a
+CMOS level, and a NOR with 4 um pull-downs drives the clear of both dividers. The clear
+is released 0.9 to 2.7 ns after the ring restarts, which does no harm without REF.
+
+The retimer bench has a deck for this case. It sets the ring to 3.2 GHz, keeps HOLD and
+DIV_RST high, and stops REF low at 20 ns. ``tc_after_hold_ns`` is the time from REF's fall
+to the first TC rise, and a run without a TC edge fails. On the first attempt below, whose
+hold time limit did not fire, the deck gave no TC edge. These figures come from the
+schematic, one run of the retimer bench at each corner on this version of the cell:
+
+=======  ==================  ==================  ==================
+Corner   Ring restarts, ns   Clear released, ns  First TC rise, ns
+=======  ==================  ==================  ==================
+typical  19.77               21.40               29.78
+slow     22.56               25.28               34.13
+fast     17.01               17.86               25.62
+=======  ==================  ==================  ==================
+
+In a normal restart the two added gates delay the clear by about 0.12 ns at typical, and
+every row of the bench stays within its limit. The same runs give these figures, beside a
+run of the bench at typical on the cell before the change:
+
+===================  ==============  ==============  ==============  ==============
+Figure               Typical before  Typical         Slow            Fast
+===================  ==============  ==============  ==============  ==============
+sel_pulses           1               1               1               1
+sel_centre_t16       0.324           0.324           0.753           0.685
+landing_n24, n32     24, 32          24, 32          24, 32          24, 32
+gap_max_ns           1.020           1.023           1.198           0.854
+clear_margin_d4      0.724           0.649           0.696           0.631
+win_margin_ps        117.8           117.8           37.1            91.2
+tc_swing_mv          293.5           293.5           302.8           285.4
+retimer_power_mw     12.29           12.84           11.76           13.97
+===================  ==============  ==============  ==============  ==============
+
+Before the change the project's results table gave the same centre at slow and fast (0.753
+and 0.685) and a gap of 1.186 and 0.854 ns. The bench was not rerun at slow and fast on the
+cell before the change. ``clear_margin_d4`` must stay at least 0.5.
+
+Hold time limit that never fired
+--------------------------------
+
+The first attempt added DRST alone (commit 186fc89). A hand run of the held deck at typical
+on it kept the ring stopped and SEL high for the whole 45 ns after REF fell, and TC never
+rose. The hold time limit itself had never fired. Its pair was hv NMOS driven from the 1.2 V
+NOR, which left the common source at 0.25 V, so the tail on VBN ran in triode and sank about
+34 uA. zo then settled 0.34 V below VDDA, short of the threshold at 0.42 V below it. These
+levels come from a transient of the retimer alone at typical, with its ring inputs static.
+
+The second attempt (commit f678044) widened the pair to 6 um and took the tail from the NB
+diode, as in rt_tocml. At typical it fired, and the retimer bench gave a restart 21.20 ns, a
+clear release 22.96 ns and a first TC rise 31.21 ns after REF fell. At slow every deck of the
+first batch (both free runs and the held deck) stopped on a vanishing time step at 1.0 ns,
+the end of the supply ramp, in the replica bias of the ring. With the 2 um pair on the NB
+tail the held deck ran past the ramp, but in the retimer alone at slow the common source sat
+at 0.10 V and zo settled 0.39 V down against a threshold 0.45 V down, so the limit did not
+fire.
+
+The pair is now npn on dhp and dhn, the hold converter's CML output, with a VBN tail as in
+the one-shot. Its tail sits at 1.7 V, and its current is the same VBN copy that sets the
+threshold. In the retimer alone zo crosses the threshold 17.5, 22.2 and 26.7 ns after REF
+falls at fast, typical and slow.
+
 Retimer testbench
 -----------------
 
@@ -111,5 +187,7 @@ now works as follows:
   row fails.
 * WIN is read 0.8 ns after its sampling edge, because the WIN flip-flops take up to 0.35 ns at
   slow.
+* The held deck keeps HOLD and DIV_RST high and stops REF low at 20 ns. It runs beside the
+  free runs, because it needs only the 3.2 GHz band and code.
 
 The measurement functions are tested in ``tests/test_retimer.py``.
