@@ -95,7 +95,7 @@ BIAS_PORTS = {"idac": "idac", "iref": "iref", "vbn": "vbn", "bh0": "bh0", "bh1":
               "vtail": "xring.vtail", "vp": "xring.vp", "vlow": "xring.vlow"}
 
 
-def bias_deck(corner, code, band):
+def bias_deck(corner, code, band, raw="bias.raw"):
     """The tail DAC and the replica bias with the stages' loads, from a supply ramp.
 
     The ring parts have no operating point that ngspice finds, so the loop's runs start from
@@ -126,7 +126,7 @@ set filetype=ascii
 tran 1n {BIAS_RUN:.4e} 0 1n uic
 meas tran bias_early avg v(isense) from={BIAS_RUN - 2 * BIAS_SETTLED:.4e} to={BIAS_RUN - BIAS_SETTLED:.4e}
 meas tran bias_late avg v(isense) from={BIAS_RUN - BIAS_SETTLED:.4e} to={BIAS_RUN:.4e}
-write bias.raw
+write {raw}
 .endc
 """
 
@@ -163,12 +163,11 @@ def bias_state(corner, code, band):
     """Settled node voltages of the DAC and the replica at a code and band, after a check
     that the tail current has stopped drifting."""
     name = f"bias_{band}_{code}"
-    log = bench.run(name, bias_deck(corner, code, band), minutes=5)
+    log = bench.run(name, bias_deck(corner, code, band, f"{name}.raw"), minutes=15)
     found = bench.measures(log, ["bias_early", "bias_late"])
     drift = abs(found["bias_late"] / found["bias_early"] - 1)
     if drift > BIAS_DRIFT:
         raise bench.BenchError(f"the bias drifted by {drift * 100:.3f} % over its last {BIAS_SETTLED * 1e9:g} ns")
-    (bench.folder() / "bias.raw").rename(bench.folder() / f"{name}.raw")
     return read_last_point(bench.folder() / f"{name}.raw"), found["bias_late"]
 
 
@@ -421,7 +420,7 @@ write {name}.raw
 def static_state(corner, preset, name="static"):
     """Node voltages of the analog top at rest at the preset, after a check that the tail
     current has stopped drifting."""
-    log = bench.run(name, static_deck(corner, preset, name), minutes=10)
+    log = bench.run(name, static_deck(corner, preset, name), minutes=30)
     found = bench.measures(log, ["bias_early", "bias_late"])
     drift = abs(found["bias_late"] / found["bias_early"] - 1)
     if drift > BIAS_DRIFT:
@@ -638,7 +637,7 @@ def clock_delay(corner, state, code, band):
     """Delay from the REF pin's rising edge to the detector's clock crossing at this corner."""
     ic = initial_conditions(state, "").replace("xring.", "")
     text = f'.include "{bench.ROOT / "benches" / "ring_sense.sp"}"\n' + clock_delay_deck(ic, code, band)
-    log = bench.run("clock_delay", text, minutes=10)
+    log = bench.run("clock_delay", text, minutes=30)
     delay = bench.measures(log, ["clock_delay"])["clock_delay"]
     if not 0 < delay < 2e-9:
         raise bench.BenchError(f"the detector's clock follows REF by {delay * 1e12:.0f} ps")
@@ -715,7 +714,7 @@ write settle_static.raw
 def settle_state(corner, preset, tuning_file):
     """.ic lines of the settling top at rest at the preset, after a check that the tail
     current has stopped drifting."""
-    log = bench.run("settle_static", settle_static_deck(corner, preset, tuning_file), minutes=10)
+    log = bench.run("settle_static", settle_static_deck(corner, preset, tuning_file), minutes=30)
     found = bench.measures(log, ["bias_early", "bias_late"])
     drift = abs(found["bias_late"] / found["bias_early"] - 1)
     if drift > BIAS_DRIFT:
@@ -821,7 +820,7 @@ def settle_run(corner, table, band, estimate, state):
     ic = settle_state(corner, preset, tuning_file)
     bench.run("settle", settle_deck(corner, tuning_file, preset, stop,
                                     lambda edge: quarter if edge >= PHASE_STEP_EDGE else 0.0, ic, delay),
-              minutes=60)
+              minutes=150)
     return settle_figures(bench.folder() / "settle.txt", corner)
 
 
@@ -1094,10 +1093,12 @@ def figures(path, corner, offset, measured=MEASURED):
 
 # Step 1: the transistor ring on the tail DAC at this corner
 
-def fit_code(corner, bands, code):
-    """{(band, code): (frequency, sensed current)} of the transistor ring at one code."""
+def fit_code(corner, bands, code, name=None):
+    """{(band, code): (frequency, sensed current)} of the transistor ring at one code, each band
+    of `bands` in turn from the bias's state at the first."""
     state, settled = bias_state(corner, code, bands[0])
-    log = bench.run(f"fit_{code}", fit_deck(bands, code, corner, initial_conditions(state, "")), minutes=10)
+    name = name or f"fit_{code}"
+    log = bench.run(name, fit_deck(bands, code, corner, initial_conditions(state, "")), minutes=40)
     results = fit_results(log, len(bands))
     for band, (_, current) in zip(bands, results):
         if abs(current / settled - 1) > BIAS_DRIFT:
@@ -1107,16 +1108,22 @@ def fit_code(corner, bands, code):
 
 
 def run_fit(corner):
-    """Band and code at which the transistor ring alone reaches the target at this corner."""
-    table = fit_code(corner, list(range(BANDS)), MID_CODE)
+    """Band and code at which the transistor ring alone reaches the target at this corner, from
+    every band at mid code and two codes either side of the estimate, each pair of runs side
+    by side."""
+    halves = {half: (lambda half=half: fit_code(corner, list(range(half * BANDS // 2, (half + 1) * BANDS // 2)),
+                                               MID_CODE, f"fit_{MID_CODE}_{half}")) for half in range(2)}
+    table = {}
+    for found in side_by_side(halves).values():
+        table.update(found)
     for band in range(BANDS):
         print(f"band {band} at code {MID_CODE}: {table[band, MID_CODE][0] / 1e9:.4f} GHz, "
               f"tail current {table[band, MID_CODE][1] * 1e3:.3f} mA", flush=True)
     band, estimate = lock_estimate([table[band, MID_CODE][0] for band in range(BANDS)])
     codes = [int(np.clip(round(estimate) + side * REFINE_SPAN, 0, 1023)) for side in (-1, 1)]
     refined = {}
-    for code in codes:
-        refined.update(fit_code(corner, [band], code))
+    for found in side_by_side({code: (lambda code=code: fit_code(corner, [band], code)) for code in codes}).values():
+        refined.update(found)
     table.update(refined)
     lock = refine([(code, hz) for (_, code), (hz, _) in refined.items()])
     print(f"lock estimate band {band}, code {estimate:.1f} from mid code, {lock:.2f} refined "
@@ -1133,7 +1140,7 @@ def transistor_run(corner, preset, tracked, name, step=STEP):
     rest = static_state(corner, preset, f"static_{name}")
     deck = loop_deck(corner, [bench.ROOT / "cells" / "ring.sp"], preset, stop, lambda edge: 0.0,
                      top_conditions(rest, True), data=f"{name}.txt", step=step)
-    bench.run(name, deck, minutes=60)
+    bench.run(name, deck, minutes=150)
     return bench.folder() / f"{name}.txt"
 
 

@@ -390,6 +390,33 @@ Findings of the third landing's review
        with loop delays of 1, 2.7 and 5 periods and REF at -100, 0 and +100 ppm (27 cases),
        lock under a 0.01 %/us drift and LOCK kept under +0.1 and -0.1 %/us after lock, at
        each ratio. Model bench ``lock_time_us`` at typical and fast.
+   * - R2
+     - The loop bench could not run in CI, because its start came from a file that only a hand
+       run wrote, and its fit, calibration runs, settling run and ten transistor periods took
+       about two hours a corner.
+     - serious
+     - One command makes every step at the corner and reads nothing another run wrote. The
+       settling run keeps only the tail DAC, replica bias, reference path and detector as
+       cells, and the time step is fine only around each REF edge.
+     - ``benches/loop.py`` in ``signoff/grevo.toml`` at every corner, its minutes printed as
+       ``loop_minutes``. The settling run's ring and dividers are one behavioural subcircuit,
+       ``benches/ring_phase.sp``, kept as the ring's phase error against N times the
+       reference, whose stage 4 tap the transistor detector sees only within 0.6 ns of each
+       REF edge. Project row ``settle_lock``.
+   * - R3
+     - The behavioural loop, calibrated to the transistor loop, still locked 23 LSB away from
+       it, so a transistor run from its end state started about 30 ps off.
+     - serious
+     - The transistor run starts at the transistor loop's own dither pair, found by held runs,
+       and the behavioural loop is not calibrated to it.
+     - Held runs two at a time from the ring's lock estimate find two adjacent codes with
+       opposite EARLY majorities (``transistor_lock_code``), with the loop's offset halfway
+       between them (``loop_offset_ps``). The transistor run starts at the lower code with
+       63/64 in the final gear and must show at least two code changes, each against the
+       error less that offset, and an edge that moves by -1.2 to -4.8 ps an LSB.
+       ``behavioural_lock_code`` is printed beside it. Known answers of the pair search, the
+       sign and correction checks and the slope in ``tests/test_loop_fit.py`` and
+       ``tests/test_loop_figures.py``.
    * - R9
      - The reset test took 40 bits from a 37-bit vector from index 3, so LOCK, LOL and
        REF_LOST were never sampled and the rest were reported under wrong names.

@@ -27,6 +27,12 @@ module grevo_divider_model #(
     real  rise_ns = 0.0;
     logic hold_sel = 1'b0;
     int   hold_token = 0;
+    // The retimer drops the dividers' clear once the hold time limit has fired, until REF
+    // rises or HOLD falls, so that TC runs on a ring freed from a hold without REF.
+    logic limit_fired = 1'b0;
+    logic clear;
+
+    assign clear = div_rst === 1'b1 && !limit_fired;
 
     function automatic int ratio_n();
         case (ratio)
@@ -38,16 +44,16 @@ module grevo_divider_model #(
 
     // Count ring cycles from the release, cycle N being the replaced one
     always @(posedge ring) begin
-        if (div_rst !== 1'b0) begin
+        if (clear !== 1'b0) begin
             count = 0;
         end else begin
             count = (count >= ratio_n() - 1) ? 0 : count + 1;
         end
         rise_ns = $realtime;
-        tc = div_rst === 1'b0 && count >= ratio_n() - 1 - TC_CYCLES && count < ratio_n() - 1;
+        tc = clear === 1'b0 && count >= ratio_n() - 1 - TC_CYCLES && count < ratio_n() - 1;
     end
 
-    always @(posedge div_rst) begin
+    always @(posedge clear) begin
         count = 0;
         tc = 1'b0;
     end
@@ -56,7 +62,7 @@ module grevo_divider_model #(
     always @(negedge ring) begin
         real half_ns;
         half_ns = $realtime - rise_ns;
-        if (div_rst === 1'b0 && count == ratio_n() - 1)
+        if (clear === 1'b0 && count == ratio_n() - 1)
             fork
                 open_window(half_ns);
             join_none
@@ -91,12 +97,20 @@ module grevo_divider_model #(
         end
     end
 
-    always @(expired_token) if (expired_token == hold_token) hold_sel = 1'b0;
+    always @(expired_token) begin
+        if (expired_token == hold_token && hold_sel) begin
+            hold_sel = 1'b0;
+            limit_fired = 1'b1;
+        end
+    end
 
     always @(posedge ref_clk) begin
         hold_sel = 1'b0;
+        limit_fired = 1'b0;
         hold_token++;
     end
+
+    always @(negedge hold) limit_fired = 1'b0;
 
     assign sel = hold_sel || (window === 1'b1 && inj_en === 1'b1);
 
@@ -107,8 +121,8 @@ module grevo_divider_model #(
     always @(posedge window) opened = 1'b1;
     always @(negedge window) over = 1'b1;
 
-    always @(tc or hold or div_rst) begin
-        if (tc === 1'b1 || hold === 1'b1 || div_rst === 1'b1) begin
+    always @(tc or hold or clear) begin
+        if (tc === 1'b1 || hold === 1'b1 || clear === 1'b1) begin
             opened = 1'b0;
             over = 1'b0;
         end

@@ -456,8 +456,6 @@ module logic_bench #(
               ring_edges - edges_before));
 
         // REF stopped low during the hold of a realignment
-        // DIV_RST holds the dividers, so TC stops and the monitor cannot see the loss. The
-        // check stays as a listed miss.
         $display("logic_bench: REF stopped low for 1 us during HOLD");
         clear_record();
         write_register(CONTROL, 16'h0016);
@@ -470,7 +468,7 @@ module logic_bench #(
         check(hold === 1'b1 && div_rst === 1'b1, "HOLD and DIV_RST low when REF stopped");
         ref_running = 1'b0;
         #1000;
-        listed(ref_lost === 1'b1, "REF_LOST not raised with REF stopped during HOLD");
+        check(ref_lost === 1'b1, "REF_LOST not raised with REF stopped during HOLD");
         check(inj_en === 1'b0 && lock === 1'b0, "INJ_EN or LOCK high with REF stopped during HOLD");
         ref_running = 1'b1;
         wait_settled(ENABLE_LIMIT, periods);

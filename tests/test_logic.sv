@@ -89,9 +89,14 @@ module test_logic;
     end
 
     // Divider output, held while DIV_RST is high
+    // The retimer drops the dividers' clear once a hold has waited 20 ns for REF.
+    real ref_low_since = 0.0;
+
+    always @(negedge ref_clk) ref_low_since = $realtime;
+
     always begin
-        if (div_rst === 1'b1)
-            @(negedge div_rst);
+        while (div_rst === 1'b1 && !(hold === 1'b1 && ref_clk === 1'b0 && $realtime - ref_low_since >= 20.0))
+            #0.5;
         #(ratio_n() / ring_ghz(dac_band, dac_code) / 2.0) tc = 1'b1;
         #(ratio_n() / ring_ghz(dac_band, dac_code) / 2.0) tc = 1'b0;
     end
@@ -501,8 +506,6 @@ module test_logic;
         stop_reference(1'b1);
 
         // REF stopped low during the hold of a realignment
-        // DIV_RST holds the dividers, so TC stops and the monitor cannot see the loss. The
-        // check stays as a listed miss.
         $display("test_logic: REF stopped low for 1 us during HOLD");
         clear_record();
         @(posedge ref_clk);
@@ -517,7 +520,7 @@ module test_logic;
         check(hold === 1'b1 && div_rst === 1'b1, "HOLD and DIV_RST low when REF stopped");
         ref_running = 1'b0;
         #1000;
-        listed(ref_lost === 1'b1, "REF_LOST not raised with REF stopped during HOLD");
+        check(ref_lost === 1'b1, "REF_LOST not raised with REF stopped during HOLD");
         check(inj_en === 1'b0 && lock === 1'b0, "INJ_EN or LOCK high with REF stopped during HOLD");
         ref_running = 1'b1;
         wait_lock(ENABLE_LIMIT, periods);

@@ -182,3 +182,45 @@ def test_next_codes_start_at_the_estimate_and_follow_the_errors():
     assert loop.next_codes({450: (0, 5e-12), 456: (1, -9e-12)}, 452.0) == [453, 454]
     assert loop.next_codes({452: (0, 5e-12), 454: (1, -1e-12)}, 452.0) == [453]
     assert loop.next_codes({1023: (0, 5e-12)}, 1023.0) == []
+
+
+def test_tap_errors_pair_each_clock_edge_with_its_nearest_tap_edge():
+    ring = 312.5e-12
+    clock = np.array([10e-9, 20e-9, 30e-9])
+    tap = np.concatenate([clock + np.array([3e-12, -7e-12, 12e-12]), clock + ring, clock - ring])
+    errors = loop.tap_errors(clock, np.sort(tap), ring)
+    assert errors == pytest.approx([3e-12, -7e-12, 12e-12], abs=1e-15)
+    reverse = loop.tap_errors(clock[::-1], np.sort(tap), ring)
+    assert reverse == pytest.approx([12e-12, -7e-12, 3e-12], abs=1e-15)
+
+
+def test_tap_errors_fail_without_a_tap_edge_or_on_garbled_input():
+    ring = 312.5e-12
+    with pytest.raises(grevo_bench.BenchError, match="0 tap edges"):
+        loop.tap_errors([10e-9, 20e-9], [10e-9 + 2e-12], ring)
+    with pytest.raises(grevo_bench.BenchError):
+        loop.tap_errors([10e-9], [float("nan")], ring)
+    with pytest.raises(grevo_bench.BenchError):
+        loop.tap_errors([], [10e-9], ring)
+
+
+def test_phase_sources_put_the_ramp_at_zero_on_each_clock_edge():
+    delay = 90e-12
+    text = loop.phase_sources(lambda edge: 78e-12 if edge >= 4 else 0.0, 60e-9, delay)
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+    points = lambda name: np.array([[float(token[:-1]) * 1e-9 if token.endswith("n") else float(token)
+                                     for token in pair] for pair in zip(*[iter(
+                                         sources[name].split("pwl(")[1].rstrip(")").split())] * 2)])
+    ramp = points("vramp")
+    edge = loop.REF_RISE + 25e-12 + delay + 3 * loop.REF_PERIOD
+    assert np.interp(edge, ramp[:, 0], ramp[:, 1]) == pytest.approx(0.0, abs=1e-3)
+    assert np.interp(edge + loop.REF_PERIOD / 4, ramp[:, 0], ramp[:, 1]) == pytest.approx(8.0, abs=1e-3)
+    target = points("vtarget")
+    assert np.interp(edge, target[:, 0], target[:, 1]) == pytest.approx(0.0)
+    assert np.interp(edge + loop.REF_PERIOD, target[:, 0], target[:, 1]) == pytest.approx(-32 * 78e-12 / 10e-9)
+    pulse = points("vpulse")
+    late = edge + loop.REF_PERIOD + 78e-12
+    assert np.interp(late + loop.PULSE_START + 50e-12, pulse[:, 0], pulse[:, 1]) == 1.0
+    assert np.interp(late, pulse[:, 0], pulse[:, 1]) == 0.0
+    for name in ("vramp", "vmask", "vtarget", "vpulse", "vgrid"):
+        assert np.all(np.diff(points(name)[:, 0]) > 0), name
