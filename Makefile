@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/grevo.toml
 
-.PHONY: all setup rtl test loop loop-long ring signoff pending plots clean
+.PHONY: all setup rtl test loop settle loop-long ring signoff pending plots clean
 
 all: rtl
 
@@ -29,9 +29,14 @@ test: setup rtl
 
 CORNER ?= typical
 
-# Whole loop bench at one corner: the ring's fit, the held runs and the transistor run (about an hour)
+# Whole loop bench at one corner: the ring's fit, the settling run, the held runs and the
+# transistor run (about four CPU hours, two to three hours on two threads)
 loop: setup rtl
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/long.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+
+# Fit and settling run alone, as CI runs them (about half an hour)
+settle: setup rtl
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) settle --corner $(CORNER) --out build/signoff/settle-$(CORNER)
 
 # Whole closed loop on transistors from the supply ramp, printing its figures (about two hours)
 loop-long: setup rtl

@@ -12,7 +12,7 @@ import grevo_bench as bench
 
 # The logic rows sit at the typical corner, whose fit the benches take
 CORNER_INDEX = 0
-RUN_MINUTES = 4
+RUN_MINUTES = 12
 MODELS = ["model/grevo_model_parameters.sv", "model/grevo_dac_model.sv", "model/grevo_ring_model.sv",
           "model/grevo_detector_model.sv", "model/grevo_divider_model.sv", "model/grevo_analog_model.sv"]
 

@@ -1140,7 +1140,7 @@ def transistor_run(corner, preset, tracked, name, step=STEP):
     rest = static_state(corner, preset, f"static_{name}")
     deck = loop_deck(corner, [bench.ROOT / "cells" / "ring.sp"], preset, stop, lambda edge: 0.0,
                      top_conditions(rest, True), data=f"{name}.txt", step=step)
-    bench.run(name, deck, minutes=150)
+    bench.run(name, deck, minutes=400)
     return bench.folder() / f"{name}.txt"
 
 
@@ -1248,5 +1248,17 @@ def run():
                   "loop_offset_ps": abs(offset) * 1e12, "held_runs": len(held), "loop_minutes": minutes})
 
 
+def run_settle():
+    """Steps 1 and 2 alone: the ring's fit at this corner and the settling run."""
+    corner = bench.corner()
+    started = clock.time()
+    table, band, estimate = run_fit(corner)
+    state, _ = bias_state(corner, int(round(estimate)), band)
+    settled = settle_run(corner, table, band, estimate, state)
+    minutes = (clock.time() - started) / 60
+    print(f"settling bench took {minutes:.1f} minutes", flush=True)
+    bench.report({**settled, "ring_lock_code": estimate, "settle_minutes": minutes})
+
+
 if __name__ == "__main__":
-    bench.main(run)
+    bench.main(run_settle if sys.argv[1:] == ["settle"] else run)

@@ -146,11 +146,14 @@ Cases of the second review
      - A reference that stops low during HOLD keeps SEL high and the dividers in reset, so the
        output stops for good and the monitor, on TC, cannot see it.
      - serious
-     - A second RC time limit of about 20 ns ends HOLD without a REF edge.
-     - The retimer carries the 20 ns limit, but no analog bench exercises it yet. In the
-       controller's top test a REF that stops while DIV_RST is high keeps TC stopped, so
-       REF_LOST and LOL rise only after REF returns. The case stays in that test as a listed
-       miss and in the pending list.
+     - A second RC time limit of about 20 ns ends HOLD without a REF edge, and the dividers
+       take their clear from the retimer, which drops it once the limit has fired.
+     - Row ``c3_tc_after_hold`` (retimer bench, REF falling during HOLD and DIV_RST and staying
+       low, to the first TC edge, at most 45 ns): 29.8, 34.1 and 25.6 ns at typical, slow and
+       fast. The limit's first cut never fired (its NMOS pair on the 1.2 V NOR pushed its tail
+       into triode), which this deck found. The divider model and the controller's top test
+       release the dividers in the same way, and both the logic bench and the top test check
+       that REF_LOST rises with REF stopped during HOLD.
    * - C4
      - The gears move the code by at most 11.9 LSB, so a run that starts 16 LSB from lock ends
        3.5 to 3.9 LSB away with EARLY never changing sign, and the lock and jitter rows can
