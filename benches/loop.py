@@ -316,32 +316,6 @@ def tuning(table, unit_hz):
     return "\n".join(lines)
 
 
-# Behavioural ring's own time scale
-
-def unit_deck():
-    """The behavioural stages at a rate of 1/ns, for their frequency per unit rate."""
-    return f"""
-.include "{bench.ROOT / 'benches' / 'ring_behavioural.sp'}"
-
-vdda vdda 0 {{vdd}}
-vrate rate 0 1
-vselp selp 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n {{vdd-0.3}})
-vseln seln 0 pwl(0 {{vdd-0.3}} 1n {{vdd-0.3}} 1.05n {{vdd}})
-vrp rp 0 {{vdd}}
-vrn rn 0 {{vdd-0.3}}
-xcore selp seln rp rn rate s1p s1n s2p s2n s3p s3n s4p s4n vdda 0 ring_core
-
-.control
-tran 10p 60n 0 10p
-let ring = v(s4n)-v(s4p)
-meas tran unit_first when ring=0 rise=1 td=20n
-meas tran unit_last when ring=0 rise=7 td=20n
-let unit_hz = 6/(unit_last-unit_first)
-print unit_hz
-.endc
-"""
-
-
 # Closed-loop runs
 
 def reference_source(edges_shift, stop):

@@ -1,11 +1,9 @@
 * Behavioural ring on the transistor bias
 
-* The loop's settling run takes this subcircuit in place of cells/ring.sp. Its ports, its
-* replica bias, its tap buffers and the loads on VTAIL and VP are the ring's own, so the DAC's
-* steps and the bias's settling act on it as on the real ring. Each stage is a first-order
-* limiting amplifier whose time scale follows the frequency that the loop bench's fit
-* measured on the transistor ring at the sensed tail current, so the ring runs at that
-* frequency.
+* The loop bench's power-up of the analog top takes this subcircuit in place of cells/ring.sp
+* with its rate held at zero, so that the top settles without a fast edge. Its ports, its
+* replica bias, its tap buffers and the loads on VTAIL and VP are the ring's own. Each stage is
+* a first-order limiting amplifier whose time scale follows v(RATE).
 *
 * Include benches/ring_sense.sp with it, and a subcircuit ring_tuning(ISENSE BH0 BH1 BH2 VDDA
 * RATE VSS) that sets v(RATE), in 1/ns, from the tail current of the four stages (v(ISENSE)

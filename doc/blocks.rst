@@ -401,7 +401,7 @@ The refined band's F_band is set so that its curve passes through the two refine
 and the other bands take the corner's alpha. Note that none of these figures is yet taken
 from CI's own run at the same corner:
 
-- The ring fit comes from ``make settle`` outside CI. At slow the fit has no refined codes,
+- The ring fit comes from an earlier version's settling bench, run by hand. At slow the fit has no refined codes,
   because no band reaches 3.2 GHz, so alpha = 1 is assumed there.
 - tau_step and K_vdd come from the ring bench of an earlier CI run, whose ring was biased from
   bench sources and not from the tail DAC. K_vdd is printed as a magnitude and is taken as a

@@ -293,11 +293,12 @@ in ``signoff/pending`` under the key named.
      - The whole transistor loop takes about an hour of CPU a corner.
      - serious
      - The specification's two-run loop bench.
-     - ``benches/loop.py``: ``make settle`` fits the behavioural ring at the corner and runs
-       the settling run, whose end state it records in ``benches/loop_start.toml``; the
-       sign-off's loop bench runs the ten transistor periods from that state. The code-step
-       comparison with the model is not built yet (``l13_two_run_loop``). The whole
-       transistor loop from the supply ramp stays as ``make loop-long``.
+     - ``benches/loop.py`` makes the fit, the settling run, the held runs and the transistor
+       run in one command (see R2 and R3). CI runs the fit and the settling run (bench
+       ``settle``), and the whole bench runs by hand (``make loop``), because its transistor
+       runs take about four CPU hours a corner. The code-step comparison with the model is
+       not built yet (``l13_two_run_loop``). The whole transistor loop from the supply ramp
+       stays as ``make loop-long``.
    * - L14
      - Tracking began while the bias still drifted, the integrator took the drift for the
        lock crossing, geared down and was stranded 0.9% slow.
@@ -401,11 +402,14 @@ Findings of the third landing's review
      - One command makes every step at the corner and reads nothing another run wrote. The
        settling run keeps only the tail DAC, replica bias, reference path and detector as
        cells, and the time step is fine only around each REF edge.
-     - ``benches/loop.py`` in ``signoff/grevo.toml`` at every corner, its minutes printed as
-       ``loop_minutes``. The settling run's ring and dividers are one behavioural subcircuit,
+     - ``benches/loop.py``, one command (``make loop``) at every corner, its minutes printed as
+       ``loop_minutes``. The held runs and the transistor run take 20 to 33 s of CPU a
+       nanosecond in the loop decks, about four CPU hours a corner, so CI runs only the fit
+       and the settling run (bench ``settle``, project row ``settle_lock``) and the whole bench
+       stays outside CI with its rows pending. The settling run's ring and dividers are one behavioural subcircuit,
        ``benches/ring_phase.sp``, kept as the ring's phase error against N times the
        reference, whose stage 4 tap the transistor detector sees only within 0.6 ns of each
-       REF edge. Project row ``settle_lock``.
+       REF edge.
    * - R3
      - The behavioural loop, calibrated to the transistor loop, still locked 23 LSB away from
        it, so a transistor run from its end state started about 30 ps off.

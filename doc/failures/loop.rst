@@ -234,3 +234,49 @@ keep moving the fit by the held runs' calibration, which absorbs all three parts
 The loop ran for 44 CPU minutes, and the ring-alone runs took 10.7 (REF running), 10.2
 (REF low) and 14.8 (trap) CPU minutes on the second thread. The run outside the bench took
 10.6 CPU minutes.
+
+Held runs judged while the edge still rang
+------------------------------------------
+
+The first held runs of the one-command bench held each code for 4 tracked periods and took
+EARLY's majority over the last 3. At typical, codes 452 and 453 gave replaced-edge errors of
+-28.5, 17.5, -5.7, 6.1, -0.6 ps and -27.0, 15.0, -5.6, 4.1, -1.5 ps (schematic, loop bench at
+commit a7d9727). The edge rings after the release and the error halves each period, so the
+last three decisions still alternated and both codes read slow. The held runs now track 8
+periods and judge the last 5, and the transistor run tracks 20 periods and judges the last 16.
+
+Settling run stopped in the detector's latch
+--------------------------------------------
+
+The first settling run let the time step grow to 200 ps everywhere and stopped on a vanishing
+time step in the detector's xqx2 at the REF edge at 32.6 ns. A source of breakpoints every 5 ps
+from 0.2 ns before to 0.3 ns after each clock edge now holds the step there, and the run goes
+through at about 600 points a reference period. A 165 ns run took about 3 minutes of one
+thread on a loaded machine.
+
+Settling run too short for LOCK
+-------------------------------
+
+From 16 LSB below lock the behavioural loop took 23 periods to cross in the coarse gear and
+reached the final gear on period 57, so a run of 80 periods ended before the lock detector's
+first full window (schematic, typical, by hand). The settling run now lasts 110 periods. At
+typical LOCK rose on period 83 and at fast on period 70.
+
+Loop decks several times slower than the analog top
+---------------------------------------------------
+
+The analog top took 6.8 s of CPU a nanosecond under trap with a 5 ps step bound. The loop
+decks, under Gear with the 1 nS shunt and with the controller in d_cosim, took about 33 s a
+nanosecond in the held runs at typical on a loaded machine (30 CPU minutes for the first 55 ns)
+and about 18 s in a held run at fast beside fewer other runs. A held run of 125 ns then takes
+about an hour and the transistor run about two hours, so the whole loop bench takes about four
+CPU hours a corner and cannot run in CI. CI now runs the bench's fit and settling run alone,
+and the whole bench runs by hand. The cause of the slowdown against the plain top was not
+looked for.
+
+Time-outs under load
+--------------------
+
+The fast corner's fit of all eight bands at mid code ran past its deck's 10-minute time-out
+on a machine loaded with eight other runs. The fit now takes the bands in two decks side by
+side, and each deck's time-out is three to four times its time on that machine.
