@@ -434,35 +434,38 @@ track_bw_mhz        -3 dB frequency of the tracking loop in the final gear (1/64
 typical fit. The logic bench resets the controller, starts it cold at N = 32, stops REF low
 and high for 1 us while tracking and low during a realignment's HOLD, sets REF so that N
 times REF lies above and below every band, and resets the controller during the search and
-during tracking. logic.failures counts its failed checks, its listed misses and every model
-assertion. The reset test pulls RST_N low from an unknown level at power-up, starts the loop
-and resets it again while tracking, and logic.reset_unknowns counts the output bits of
-``grevo_logic`` found X or Z at any 2.5 ns sample from 1 ns after RST_N first falls.
+during tracking. At each of N = 24, 28 and 32 it then starts from EN with loop delays of 1,
+2.7 and 5 periods (the DAC model's transport delay from the deciding REF edge to the current
+step, in place of its latch) and REF at -100, 0 and +100 ppm, and needs LOCK within 10 us each
+time. It locks under a 0.01 %/us drift of REF, keeps LOCK through 3 us of +0.1 and of
+-0.1 %/us drift after lock, and drops 1, 2, 3 and 4 REF edges after lock: one to three must
+keep LOCK and set no LOL, and four must raise REF_LOST and LOL and relock within 10 us.
+logic.failures counts its failed checks, its listed misses and every model assertion. The
+reset test pulls RST_N low from an unknown level at power-up, starts the loop and resets it
+again while tracking, and logic.reset_unknowns counts the output bits of ``grevo_logic``,
+each watched by name, found X or Z at any 2.5 ns sample from 1 ns after RST_N first falls.
 
 Results
 ~~~~~~~
 
 These figures come from ``signoff sim signoff/grevo.toml model`` and ``logic`` on the model
-with the parameters above. Each model run took under 20 s.
+with the parameters above, run by hand on this version. Each model run took under 20 s, and the logic
+bench about 75 s.
 
 =================  =========  ============  ============  ============
 Figure             Limit      Typical       Slow          Fast
 =================  =========  ============  ============  ============
-lock_time_us       10         no LOCK       no figure     2.38
+lock_time_us       10         2.065         no figure     2.055
 ripple_dj_pp_ps    16         0.75          no figure     0.82
 track_bw_mhz       1          0.46          no figure     0.44
-logic.failures     0          4
+logic.failures     0          0 of 231
 reset_unknowns     0          0
 =================  =========  ============  ============  ============
 
 At typical the noiseless loop settles in the final gear at code 454, with 0.96 ps rms error
-about the detector's threshold, but EARLY changes sign only 6 times in some windows of 32 periods
-against the lock detector's 8, so LOCK never rises. The decision, the DAC's latch and the
-replica's 2.63 ns pole delay the response to a code change by about 2.7 periods, and the
-final gear's limit cycle then lasts 10 periods. With tau_step at the F6 limit of 2 ns, or
-with 0.5 ps rms of random error at the detector (``+detector_noise_ps=0.5``), the same run
-locks 2.39 us after EN. The logic bench's three LOCK checks fail for the same reason, and its
-fourth failure is the listed miss of a REF that stops low during HOLD, where DIV_RST holds
-the dividers so that TC stops and the monitor cannot see the loss. At slow no band reaches
-3.2 GHz (band 0 at code 1023 gives 3.10 GHz), so the search ends in the failure state and the
-model bench gives no figure.
+about the detector's threshold and EARLY high in 15 to 17 of any 32 periods. In the logic
+bench the loop locks 2.07 us after EN with a loop delay of 1 period, 2.48 to 6.02 us with 2.7
+periods and 3.81 to 7.34 us with 5 periods, because a longer delay widens the coarse gear's
+limit cycle and the gears take longer to step down. At slow no band reaches 3.2 GHz (band 0 at
+code 1023 gives 3.10 GHz), so the search ends in the failure state and the model bench gives
+no figure.

@@ -424,6 +424,16 @@ Findings of the third landing's review
        ``behavioural_lock_code`` is printed beside it. Known answers of the pair search, the
        sign and correction checks and the slope in ``tests/test_loop_fit.py`` and
        ``tests/test_loop_figures.py``.
+   * - R8
+     - A 1 nS shunt on every node moved the transistor loop's zero-error code by about 6 LSB, so
+       a node without a DC path changes the circuit.
+     - serious
+     - Static register and drivers in the DAC, and the loop decks without the shunt or shown
+       to move no figure by more than 0.5 ps.
+     - Not run yet. The loop decks still run under Gear with the shunt (``SOLVER`` in
+       ``benches/loop.py``), and the DAC's register is not built (``l3_dac_register``). A run
+       of the ring alone at fast with and without the shunt moved its frequency by 0.092 %
+       (3.9 LSB), recorded in ``doc/failures/loop.rst``.
    * - R9
      - The reset test took 40 bits from a 37-bit vector from index 3, so LOCK, LOL and
        REF_LOST were never sampled and the rest were reported under wrong names.

@@ -36,5 +36,7 @@ pole of 2.63 ns), so the final-gear dither repeats every 10 periods and EARLY ch
 times in 32, where the lock detector asks for 8. At fast the pole is 2.07 ns, the dither
 repeats every 8 periods and the loop locks in 2.375 us. With the pole at the design review's
 limit of 2 ns, or with 0.5 ps rms of random error at the detector, the same typical run locks
-in 2.39 us. The fix is the faster replica loop that the code-step row asks for; until it is
-built the logic bench and the lock-time row stand open.
+in 2.39 us. A rule on sign changes ties LOCK to the loop's delay, so the lock detector now
+counts EARLY's high decisions in the window (8 to 24 of 32) in place of its sign changes. The
+same model then locks at typical in 2.065 us and at fast in 2.055 us, and the logic bench
+locks at loop delays of 1, 2.7 and 5 periods with REF 100 ppm either way.
