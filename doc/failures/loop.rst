@@ -280,3 +280,28 @@ Time-outs under load
 The fast corner's fit of all eight bands at mid code ran past its deck's 10-minute time-out
 on a machine loaded with eight other runs. The fit now takes the bands in two decks side by
 side, and each deck's time-out is three to four times its time on that machine.
+
+Replaced edge ringing after the release
+---------------------------------------
+
+With the code held in the final gear, the replaced edge's error alternates in sign from one
+period to the next after the release and dies away slowly (schematic, held runs of the loop
+bench at commit 20d3870, errors of the tracked edges from the first injected one on):
+
+=======  ====  ===================================================================
+Corner   Code  Replaced-edge error, ps
+=======  ====  ===================================================================
+typical  452   -28.5, 17.5, -5.7, 6.1, -0.6, 2.1, 0.2, 0.8, 0.3
+typical  453   -27.0, 15.0, -5.6, 4.1, -1.5, 0.4, -1.1, -0.7, -1.1
+fast     419   -81.6, 40.6, -23.9, 27.7, -5.0, 20.0, 2.8, 15.6, 6.6
+fast     420   -69.3, 36.9, -18.7, 24.1, -3.1, 16.9, 3.5, 13.1, 6.5
+=======  ====  ===================================================================
+
+At typical the alternation halves each period and is under 1 ps after six. At fast it is still
+about 4.5 ps either side after eight periods, so the held runs at fast read a mean of the last
+five (+8.0 ps at code 419) that is not settled, and the transistor run's first periods at fast
+would carry it into the judged window. Every run starts from the analog top at rest with the
+ring stopped, so the release starts the ring's stages at once, and a mode of the bias with
+about two reference periods per cycle is a likely cause. It was not looked for. The runs from
+rest need a start that is closer to the running state, or more periods before they are
+judged.

@@ -94,13 +94,13 @@ These runs were made on the schematic at commit 20d3870 with `signoff sim signof
 | Step | Typical | Fast |
 |---|---|---|
 | 1, ring alone on the tail DAC | band 1, 3.2 GHz at code 452.03 (3.1859 GHz at 431, 3.2181 GHz at 479) | band 4, 3.2 GHz near code 419.6 |
-| 2, settling run | LOCK 0.830 us after the release (83 periods), edge within 5.75 ps over the 27 periods after LOCK, behavioural lock code 446.0 | LOCK 0.700 us after the release (70 periods), edge within 19.47 ps, behavioural lock code 416.0 |
-| 3, held runs | codes 452 and 453 still running when this version was submitted | codes 419 and 420 still running |
+| 2, settling run | LOCK 0.830 us after the release (83 periods), edge within 5.75 ps over the periods after LOCK, behavioural lock code 446.0 | LOCK 0.700 us after the release (70 periods), edge within 19.47 ps, behavioural lock code 416.0 |
+| 3, held runs | codes 452 and 453 both read slow (mean of the last five errors +0.56 and -0.80 ps), so code 454 was held next and was still running when this version was submitted | codes 419 and 420 both read slow (+8.0 and +7.4 ps), with the edge still alternating about 4.5 ps either side after eight periods; the next round was not reached |
 | 4, transistor run | not reached | not reached |
 
 An earlier version of the bench held each code for 4 tracked periods. At typical, codes 452 and 453 gave replaced-edge errors of -28.5, 17.5, -5.7, 6.1, -0.6 ps and -27.0, 15.0, -5.6, 4.1, -1.5 ps: the edge rings after the release, halving each period, so the held runs now judge the last 5 of 8 periods and the transistor run the last 16 of 20.
 
-At fast the held loop's zero-error code (427.5 in the earlier bench) lies 8 LSB above the fit's, because the fit runs the ring alone under trap and the loop decks run the analog top under Gear with the shunt (see `doc/failures/loop.rst`), so there the held runs take two rounds. At slow the ring on the tail DAC does not reach 3.2 GHz (the design review's L6), so neither the settling run nor lock_corners can be met there until the stage is faster.
+At typical and fast the edge rings after the release in every held run, alternating in sign from one period to the next (see `doc/failures/loop.rst`); at fast it is still about 4.5 ps either side after eight periods. At fast the held loop's zero-error code (427.5 in the earlier bench) lies 8 LSB above the fit's, because the fit runs the ring alone under trap and the loop decks run the analog top under Gear with the shunt (see `doc/failures/loop.rst`), so there the held runs take two rounds. At slow the ring on the tail DAC does not reach 3.2 GHz (the design review's L6), so neither the settling run nor lock_corners can be met there until the stage is faster.
 
 The whole loop from the supply ramp stays as `make loop-long`. No complete run of it is recorded. A hand run of the transistor loop held at code 459 at typical, before the retimer and reference-buffer bias changes of the last version, drew 47.2 mW with 14 ps of peak-to-peak jitter on the outputs. The first landing's review reran the loop at typical and it locked with the replaced edge within -4.3 to +12.6 ps, with 27 ps of deterministic jitter from the DAC's slow switch gates (L3 and L14). That review run is not a run of these benches.
 
