@@ -95,7 +95,7 @@ These runs were made on the schematic at commit 20d3870 with `signoff sim signof
 |---|---|---|
 | 1, ring alone on the tail DAC | band 1, 3.2 GHz at code 452.03 (3.1859 GHz at 431, 3.2181 GHz at 479) | band 4, 3.2 GHz near code 419.6 |
 | 2, settling run | LOCK 0.830 us after the release (83 periods), edge within 5.75 ps over the periods after LOCK, behavioural lock code 446.0 | LOCK 0.700 us after the release (70 periods), edge within 19.47 ps, behavioural lock code 416.0 |
-| 3, held runs | codes 452 and 453 both read slow (mean of the last five errors +0.56 and -0.80 ps), so code 454 was held next and was still running when this version was submitted | codes 419 and 420 both read slow (+8.0 and +7.4 ps), with the edge still alternating about 4.5 ps either side after eight periods; the next round was not reached |
+| 3, held runs | codes 452 and 453 both read slow (mean of the last five errors +0.56 and -0.80 ps), so code 454 was to be held next; that run stopped at once, because the retimer's ports changed in the cells while the bench ran, and it was not run again | codes 419 and 420 both read slow (+8.0 and +7.4 ps), with the edge still alternating about 4.5 ps either side after eight periods; the next round stopped at once for the same reason as at typical |
 | 4, transistor run | not reached | not reached |
 
 An earlier version of the bench held each code for 4 tracked periods. At typical, codes 452 and 453 gave replaced-edge errors of -28.5, 17.5, -5.7, 6.1, -0.6 ps and -27.0, 15.0, -5.6, 4.1, -1.5 ps: the edge rings after the release, halving each period, so the held runs now judge the last 5 of 8 periods and the transistor run the last 16 of 20.
