@@ -417,14 +417,30 @@ def top_conditions(state, transistor_ring):
     return "\n".join(lines)
 
 
+def controller_file():
+    """The compiled controller, linked into the run folder.
+
+    ngspice lowers the case of the deck's text, quoted paths too, so the deck names the
+    controller relative to the run folder, where ngspice runs.
+    """
+    vvp = bench.ROOT / "build" / "rtl" / "grevo_cosim.vvp"
+    if not vvp.exists():
+        raise bench.BenchError(f"{vvp} is missing; run make rtl")
+    link = bench.folder() / vvp.name
+    try:
+        link.symlink_to(vvp)
+    except FileExistsError:
+        if link.resolve() != vvp.resolve():
+            raise bench.BenchError(f"{link} names another controller") from None
+    return vvp.name
+
+
 def controller_block(corner, preset, window_from):
     """The controller in d_cosim with its reset, enable and preset pins, reading EARLY and the
     window flags from the nodes named by window_from, and driving the analog pins through
     500 ohm."""
-    vvp = bench.ROOT / "build" / "rtl" / "grevo_cosim.vvp"
-    if not vvp.exists():
-        raise bench.BenchError(f"{vvp} is missing; run make rtl")
     vddd = corner["vddd"]
+    vvp = controller_file()
     pins = {"pc": bits(preset["code"], 10), "pb": bits(preset["band"], 3),
             "pf": bits(preset["fraction"], 6), "pg": bits(preset["gear"], 3)}
     sources = "\n".join(f"v{name}{bit} a{name}{bit} 0 {value * vddd}"

@@ -10,7 +10,7 @@ import numpy as np
 import grevo_bench as bench
 import loop
 
-from loop import BANDS, RATIO, REF_PERIOD, REF_RISE, START_OFFSET_LSB, TARGET_HZ
+from loop import BANDS, RATIO, REF_PERIOD, REF_RISE, START_OFFSET_LSB, TARGET_HZ, controller_file
 
 # The DAC's reference drifts for about 200 ns after the supply ramp. The ring runs free at
 # the preset pins while the controller is disabled, so the bench probes the lock point
@@ -166,9 +166,7 @@ def preset_sources(slots):
 def deck(corner):
     """The whole transistor loop around the controller in d_cosim."""
     root = bench.ROOT
-    vvp = root / "build" / "rtl" / "grevo_cosim.vvp"
-    if not vvp.exists():
-        raise bench.BenchError(f"{vvp} is missing; run make rtl")
+    vvp = controller_file()
     slots = probe_slots()
     preset_code = " ".join(f"pc{index}" for index in range(10))
     preset_band = " ".join(f"pb{index}" for index in range(3))

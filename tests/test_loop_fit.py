@@ -224,3 +224,20 @@ def test_phase_sources_put_the_ramp_at_zero_on_each_clock_edge():
     assert np.interp(late, pulse[:, 0], pulse[:, 1]) == 0.0
     for name in ("vramp", "vmask", "vtarget", "vpulse", "vgrid"):
         assert np.all(np.diff(points(name)[:, 0]) > 0), name
+
+
+def test_controller_is_named_in_lower_case_from_the_run_folder(tmp_path, monkeypatch):
+    # ngspice lowers the case of the deck, so an upper-case folder must not reach the deck
+    folder = tmp_path / "Run Folder"
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    vvp = loop.bench.ROOT / "build" / "rtl" / "grevo_cosim.vvp"
+    if not vvp.exists():
+        with pytest.raises(grevo_bench.BenchError, match="make rtl"):
+            loop.controller_file()
+        return
+    assert loop.controller_file() == "grevo_cosim.vvp"
+    assert (folder / "grevo_cosim.vvp").resolve() == vvp.resolve()
+    assert loop.controller_file() == "grevo_cosim.vvp"
+    text = loop.controller_block({"vddd": 1.2}, {"code": 452, "band": 1, "fraction": 63, "gear": 6}, ["win0", "win1"])
+    assert 'sim_args=["grevo_cosim.vvp"]' in text
+    assert str(tmp_path) not in text

@@ -305,3 +305,12 @@ ring stopped, so the release starts the ring's stages at once, and a mode of the
 about two reference periods per cycle is a likely cause. It was not looked for. The runs from
 rest need a start that is closer to the running state, or more periods before they are
 judged.
+
+Controller not found from a folder with capitals
+------------------------------------------------
+
+In a CI rehearsal from a clone in a folder whose name held capitals, the settling run at
+typical ran its whole transient and then failed with "grevo_cosim.vvp: Unable to open input
+file": ngspice lowers the case of the deck's text, and the quoted path of d_cosim's sim_args
+with it, while .include paths keep their case. The loop decks now link the compiled
+controller into the run folder, where ngspice runs, and name it there.
