@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | DAC carry shift (F7) | at most 2 LSB-periods | 85.4 | 151.0 | 61.9 | dac, not met |
 | npn13G2 past vce_max or vbe_max at power-up (F13) | 0 | | | 1 (replica_bias XQE1), CI run of commit e7062a1 | stress, not met |
 | Quadrature error, samples 1 to 3 at typical | at most 4 ps | 3.05, 5.93, 7.79 (nominal 0.038) | no code reaches 3.2 GHz (band 0 runs at 3.170 GHz at code 1014 and needs 1068) | 0.042 (nominal) | quad, not met |
-| Detector offset, samples 1 to 3 at typical | at most 3 ps | 1.83, 0.27, 1.36 (nominal 0.70) | 2.02 (nominal) | 2.02 (nominal) | bbpd, pending |
+| Detector offset, 20 samples at typical | at most 3 ps | 0.025 to 2.853, CI rehearsal of commit 8459a56 | 2.02 (nominal) | 2.02 (nominal) | bbpd, met |
 | Lock time (model) | at most 10 us | 2.065 | search fails, no band reaches 3.2 GHz | 2.055 | model |
 | Ripple jitter (model) | at most 16 ps | 0.75 | no figure | 0.82 | model |
 | Tracking bandwidth (model) | at most 1 MHz | 0.46 | no figure | 0.44 | model |
@@ -103,6 +103,10 @@ An earlier version of the bench held each code for 4 tracked periods. At typical
 At typical and fast the edge rings after the release in every held run, alternating in sign from one period to the next (see `doc/failures/loop.rst`); at fast it is still about 4.5 ps either side after eight periods. At fast the held loop's zero-error code (427.5 in the earlier bench) lies 8 LSB above the fit's, because the fit runs the ring alone under trap and the loop decks run the analog top under Gear with the shunt (see `doc/failures/loop.rst`), so there the held runs take two rounds. At slow the ring on the tail DAC does not reach 3.2 GHz (the design review's L6), so neither the settling run nor lock_corners can be met there until the stage is faster.
 
 The whole loop from the supply ramp stays as `make loop-long`. No complete run of it is recorded. A hand run of the transistor loop held at code 459 at typical, before the retimer and reference-buffer bias changes of the last version, drew 47.2 mW with 14 ps of peak-to-peak jitter on the outputs. The first landing's review reran the loop at typical and it locked with the replaced edge within -4.3 to +12.6 ps, with 27 ps of deterministic jitter from the DAC's slow switch gates (L3 and L14). That review run is not a run of these benches.
+
+### CI time
+
+A rehearsal of `.ci/run` from a clean clone at commit 8459a56 took about 62 minutes on this 8-core machine, 53 of them in `signoff run`, and stopped the retimer bench at fast at its 30-minute limit while its three injection decks ran side by side. The limit is now 80 minutes. The settling bench took 34.6 minutes at typical and 32.4 at fast, and fails at slow after its fit.
 
 ## Getting started
 
