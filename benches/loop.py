@@ -778,17 +778,10 @@ def settle_figures(path, corner):
         raise bench.BenchError(f"the settling run ended {after.size} periods after LOCK, not {AFTER_LOCK}")
     tap = measure.crossings(time, columns["t4p"], columns["t4n"], "fall")
     errors = tap_errors(after, tap, REF_PERIOD / RATIO)
-    early = level(np.interp(after + 2e-9, time, columns["early"]), vddd)
+    early, codes = decisions(data, columns, after, vddd)
     if np.any(early < 0) or not (np.any(early == 1) and np.any(early == 0)):
         raise bench.BenchError("EARLY did not reach both logic levels after LOCK")
-    codes = []
-    for edge in after:
-        code_bits = [level(np.interp(edge + 2e-9, time, columns[f"c{index}"]), vddd) for index in range(10)]
-        fraction_bits = [level(np.interp(edge + 2e-9, time, columns[f"f{index}"]), vddd) for index in range(6)]
-        if any(bit < 0 for bit in code_bits + fraction_bits):
-            raise bench.BenchError("a CODE or fraction bit sat between the logic thresholds")
-        codes.append(sum(bit << index for index, bit in enumerate(code_bits))
-                     + sum(bit << index for index, bit in enumerate(fraction_bits)) / 64)
+    codes = codes + bus_at(time, columns, "f", 6, after, vddd) / 64
     return {"settle_lock_error_ps": float(np.max(np.abs(errors))) * 1e12,
             "settle_periods": int(np.sum(clock < locked[0])),
             "settle_lock_us": float(locked[0] - release[0]) * 1e6,
@@ -991,14 +984,19 @@ def edge_errors(data, vddd):
     return after, measure.lock_errors(after[1:], ring_edges, RATIO, after[1])
 
 
+def bus_at(time, columns, prefix, width, edges, vddd):
+    """Value of the bus prefix0.. read 2 ns after each given reference edge."""
+    bits = [level(np.interp(edges + 2e-9, time, columns[f"{prefix}{index}"]), vddd) for index in range(width)]
+    if any(np.any(bit < 0) for bit in bits):
+        raise bench.BenchError(f"a bit of {prefix} sat between the logic thresholds")
+    return sum(bit * 2 ** index for index, bit in enumerate(bits))
+
+
 def decisions(data, columns, edges, vddd):
     """EARLY and the code read 2 ns after each given reference edge."""
     time = data["time"]
     early = level(np.interp(edges + 2e-9, time, columns["early"]), vddd)
-    code_bits = [level(np.interp(edges + 2e-9, time, columns[f"c{index}"]), vddd) for index in range(10)]
-    if any(np.any(bit < 0) for bit in code_bits):
-        raise bench.BenchError("a CODE bit sat between the logic thresholds")
-    return early, sum(bit * 2 ** index for index, bit in enumerate(code_bits))
+    return early, bus_at(time, columns, "c", 10, edges, vddd)
 
 
 def read_run(path):
